@@ -1,0 +1,320 @@
+Bit sizing
+==========
+
+The 16T bit is sized on schematic-level ngspice benches before layout. Every
+device is an sg13_lv_nmos or sg13_lv_pmos, and every figure below is a
+pre-layout figure with the kit's default junction areas and no wiring. The
+chosen sizes are:
+
+==========================  =========  ==========  ==========
+Device                      Per bit    W (um)      L (um)
+==========================  =========  ==========  ==========
+compare data device         2          0.15        0.13
+compare search device       2          0.15        0.13
+storage access NMOS         4          0.15        0.13
+storage pull-down NMOS      4          0.20        0.13
+storage pull-up PMOS        4          0.15        0.13
+==========================  =========  ==========  ==========
+
+* The compare devices are at the kit's minimum width because 0.15 um gave
+  both the shortest one-bit-miss delay and the lowest match-line charge of
+  the four candidates at every corner. The narrow-width effect (the design
+  review, DR3) leaves a 0.15 um stack with nearly the current of a 0.3 um one,
+  while the match-line load halves.
+* The access devices are at the minimum width. A narrower access device
+  gives a higher write trip and needs no wider pull-down for the read SNM.
+* The pull-downs are 0.20 um, so the pull-down stays wider than the access
+  device. That candidate gave the smallest cell of those simulated and still
+  passed the read SNM at fs_hot with more than 100 mV of margin.
+* The pull-ups are minimum devices with L = 0.13 um. A longer pull-up
+  (0.26 um) raised the write trip but cost read and hold SNM at fs_hot, and
+  the write margin with 0.13 um is already more than 200 mV at sf_cold.
+
+The whole study runs with ``make -C sizing`` from the project root, with
+``PDK_ROOT`` set. It took 2 min 40 s to 2 min 51 s on two cores
+(``taskset -c 0,1 make -C sizing``) and writes its figures as
+``name = number`` lines to ``build/sizing/*.txt``. Each study can also be run
+alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
+``segment``, ``halved``, ``cell``, ``storage`` or ``mismatch``. The runner
+keeps at most two ngspice processes by default (``--jobs``, up to 4), each
+single-threaded, and every run folder under ``build/sizing/runs`` carries its
+own copy of the kit's ``.spiceinit``.
+
+Benches
+-------
+
+The benches share the subcircuits in ``sizing/cells.spice``. The runner
+writes a header for each run with the corner section of ``cornerMOSlv.lib``,
+the temperature, ``vdd`` and every device size, and then includes the bench.
+
+==========================  ==================================================
+Bench                       Measures
+==========================  ==================================================
+``segment6.spice``          one-bit-miss delay of a six-bit segment
+``segment6_cap.spice``      ML and SL charge of six bits
+``snm.spice``               hold and read butterflies of one storage half
+``writetrip.spice``         write trip of one storage half, both directions
+``writetime.spice``         write time of one bit, both halves
+``snm_mc.spice``            read butterflies of 20 halves under mismatch
+``writetime_mc.spice``      write time of 20 bits under mismatch
+==========================  ==================================================
+
+The segment has six bits on one ML with a precharge PMOS (0.5/0.13 um) and an
+inverter sense (PMOS 0.15/0.13 um, NMOS 0.15/0.5 um) loaded with 1 fF. There
+is no keeper and no footer, so VGND is a 0 V source. Bit lines are held at
+VDD and the word line is low. Every storage node and ML are set with ``.ic``,
+with ML starting at 0 V so that the 1 ns precharge is exercised. PREB rises at
+1.0 ns, and the search lines switch at 1.2 ns with a 50 ps edge, leaving a
+2.0 ns evaluate window.
+
+* Bit 0 holds the miss. It stores the complement of its key, so one run
+  misses through pair A (key 0, SLB rises) and the other through pair B
+  (key 1, SL rises). The figure is the worse of the two.
+* Bits 1 to 4 store 1, 0, 1, 0 and match their keys, so each has its data
+  device on and its middle node on ML. Bit 5 stores X.
+* The delay runs from the rising search line of bit 0 at 50% to MISS at 50%.
+  A miss that does not happen prints the 2.0 ns window.
+* Every segment and charge run also counts the storage nodes that moved more
+  than 10% of the supply from their ``.ic`` level (``lost_states``). The
+  count was 0 in every run.
+
+The capacitances come from charge. With every bit storing 1 (D1 on) and the
+search lines low, ML is ramped from 0 V to VDD in 1 ns by a source, and the
+source current is integrated over the ramp. The charge that the same source
+delivers over an equal quiet interval after the ramp is subtracted as
+leakage. C_ML per bit is that charge over VDD over six. C_SL per bit is found
+the same way by ramping all six SL inputs together with ML held at VDD, so it
+is the gate load of a matching bit without the search-line wire. The same
+ramp with every bit storing X gives the lower C_ML bound. The ML energy per
+bit is C_ML VDD\ :sup:`2`, which is the charge the precharge must return
+from VDD after a miss.
+
+Compare width
+-------------
+
+The table is made by ``python3 sizing/run.py segment`` (``build/sizing/segment.txt``).
+Delay is the worse key sense, C_ML is per bit with the data device on, and
+C_ML (X) is per bit with both data devices off.
+
+=======  ========  =========  =========  =========  =========  =============
+W (um)   Corner    Delay      C_ML       C_ML (X)   C_SL       ML energy
+                   (ns)       (fF)       (fF)       (fF)       (fJ per bit)
+=======  ========  =========  =========  =========  =========  =============
+0.15     ss_cold   0.218      0.519      0.309      0.244      0.605
+0.15     sf_cold   0.166      0.528      0.305      0.250      0.616
+0.15     ff_hot    0.110      0.603      0.295      0.281      1.051
+0.15     tt        0.138      0.563      0.301      0.262      0.810
+0.30     ss_cold   0.260      0.976      0.582      0.479      1.139
+0.30     sf_cold   0.195      0.990      0.576      0.491      1.155
+0.30     ff_hot    0.123      1.123      0.559      0.545      1.956
+0.30     tt        0.158      1.051      0.569      0.512      1.514
+0.45     ss_cold   0.244      1.442      0.855      0.715      1.681
+0.45     sf_cold   0.183      1.460      0.847      0.732      1.702
+0.45     ff_hot    0.117      1.650      0.821      0.810      2.875
+0.45     tt        0.150      1.548      0.837      0.762      2.229
+0.60     ss_cold   0.232      1.909      1.128      0.951      2.226
+0.60     sf_cold   0.174      1.931      1.117      0.973      2.253
+0.60     ff_hot    0.113      2.180      1.084      1.075      3.798
+0.60     tt        0.144      2.046      1.104      1.012      2.947
+=======  ========  =========  =========  =========  =========  =============
+
+The two key senses gave the same delay to within 1 ps, because the two pairs
+are drawn alike in the schematic. The delay is not monotonic in width. It is
+worst at 0.3 um, where the stack current has barely risen over 0.15 um and the
+match-line load has doubled. Above 0.3 um the current grows faster than the
+load, but 0.6 um is still slower than 0.15 um at ss_cold and sf_cold and costs
+3.7 times the ML energy. We chose 0.15 um. Its ML term at tt is 0.81 fJ per
+bit before wiring, against the 8 fJ budget of the block.
+
+Halved compare width
+--------------------
+
+The table is made by ``python3 sizing/run.py halved`` (``build/sizing/halved.txt``).
+"Both" halves every device of the stack, "search" halves only the two search
+devices and "data" only the two data devices. The change is against the clean
+segment at the same width and corner.
+
+=======  =======  ========  ========  =========  =========  ==========
+W (um)   Halved   Drawable  Case      Corner     Delay      Change
+         (um)                                    (ns)       (%)
+=======  =======  ========  ========  =========  =========  ==========
+0.15                        clean     ss_cold    0.218
+0.15     0.075    no        both      ss_cold    0.226      +3.4
+0.15     0.075    no        search    ss_cold    0.241      +10.3
+0.15     0.075    no        data      ss_cold    0.209      -4.3
+0.15                        clean     sf_cold    0.166
+0.15     0.075    no        both      sf_cold    0.173      +4.0
+0.15     0.075    no        search    sf_cold    0.183      +10.1
+0.15     0.075    no        data      sf_cold    0.162      -2.8
+0.30                        clean     ss_cold    0.260
+0.30     0.15     yes       both      ss_cold    0.218      -16.0
+0.30     0.15     yes       search    ss_cold    0.272      +4.6
+0.30     0.15     yes       data      ss_cold    0.215      -17.3
+0.30                        clean     sf_cold    0.195
+0.30     0.15     yes       both      sf_cold    0.166      -14.9
+0.30     0.15     yes       search    sf_cold    0.204      +4.5
+0.30     0.15     yes       data      sf_cold    0.164      -16.3
+=======  =======  ========  ========  =========  =========  ==========
+
+At the chosen 0.15 um the halved device is 0.075 um, which is below the kit's
+minimum width of 0.15 um and cannot be drawn. The 0.075 um rows are model
+extrapolation, given only to show the trend. Even there, halving the whole
+stack moves the delay by 3 to 4%, because the halved data device takes
+match-line load away as fast as the halved search device takes current.
+
+The 0.30 um rows show what the halving does where it can be drawn. Halving
+both devices makes the search 15 to 16% faster, since the 0.15 um stack
+carries almost the current of the 0.3 um one with half the load. Only a
+halved search device alone slows the search, by about 4.5%.
+
+The fault "compare-stack pull-down width halved" therefore cannot be planted
+at the chosen width, and at any drawable width up to 0.3 um it would speed
+the search up. Following DR3, its entry stays in as a listed miss with the
+narrow-width reason, and the compare width is not widened for it.
+
+Storage half
+------------
+
+The storage figures are defined as in the cell specification.
+
+* Hold SNM is the smaller lobe of the butterfly with the word line low and
+  both bit lines at VDD. Read SNM is the same with the word line at VDD. Both
+  curves are traced in one DC sweep in axes turned by 45 degrees, each half
+  inverter with its access device on its output.
+* Write trip is the highest bit-line level at which the half flips with the
+  other bit line at VDD and the word line at VDD. One DC sweep lowers BL until
+  the half flips to 0, restores BL, then lowers BLB until it flips back. The
+  sweep carries the state from point to point, and the figure is the lower of
+  the two trip levels.
+* Write time runs from the word line at 50% (50 ps edge) to the crossing of
+  the storage nodes, with ideal bit-line drivers. Half D1 is written 0 over 1
+  and half D2 1 over 0 in the same pulse, and the figure is the worse.
+
+The candidates below were run with ``python3 sizing/run.py storage``
+(``build/sizing/storage.txt``) at the corners that limit the cell.
+
+=========  ==========  ==========  ==========  ==========
+Candidate  Access W    Pull-down   Pull-up W   Pull-up L
+           (um)        W (um)      (um)        (um)
+=========  ==========  ==========  ==========  ==========
+a          0.15        0.20        0.15        0.13
+b          0.20        0.30        0.15        0.13
+c          0.15        0.30        0.15        0.13
+d          0.20        0.40        0.15        0.13
+e          0.20        0.30        0.15        0.26
+=========  ==========  ==========  ==========  ==========
+
+Every other length is 0.13 um.
+
+=========  =========  ========  ========  ========  ========
+Candidate  Corner     Hold SNM  Read SNM  Write     Write
+                      (mV)      (mV)      trip      time
+                                          (mV)      (ns)
+=========  =========  ========  ========  ========  ========
+a          ss_cold    492       227       310       0.048
+a          sf_cold    459       241       277       0.047
+a          ff_cold    508       213       491       0.029
+a          fs_hot     409       173       459       0.035
+b          ss_cold    487       244       276       0.059
+b          sf_cold    461       259       238       0.057
+b          ff_cold    511       246       437       0.032
+b          fs_hot     404       164       411       0.043
+c          ss_cold    487       237       296       0.056
+c          sf_cold    461       249       264       0.054
+c          ff_cold    511       240       470       0.032
+c          fs_hot     404       155       440       0.041
+d          ss_cold    483       257       261       0.067
+d          sf_cold    463       269       224       0.065
+d          ff_cold    510       267       418       0.036
+d          fs_hot     396       180       392       0.048
+e          ss_cold    490       250       319       0.059
+e          sf_cold    469       248       317       0.054
+e          ff_cold    502       210       553       0.031
+e          fs_hot     384       142       488       0.043
+=========  =========  ========  ========  ========  ========
+
+Every candidate passes every row by a wide margin, so we took the smallest,
+candidate a. The chosen sizes at all eight corners come from
+``python3 sizing/run.py cell`` (``build/sizing/cell.txt``).
+
+=========  ========  ========  ========  ========
+Corner     Hold SNM  Read SNM  Write     Write
+           (mV)      (mV)      trip      time
+                               (mV)      (ns)
+=========  ========  ========  ========  ========
+tt         488       209       423       0.035
+ss_hot     448       194       364       0.048
+ss_cold    492       227       310       0.048
+ff_hot     452       243       561       0.030
+ff_cold    508       213       491       0.029
+sf_cold    459       241       277       0.047
+fs_hot     409       173       459       0.035
+tt_hot     455       187       457       0.036
+=========  ========  ========  ========  ========
+
+The limits are 60 mV for both SNMs and the write trip, and 2.0 ns for the
+write time. The worst read SNM is at fs_hot and the worst write trip at
+sf_cold, as expected. The write times are short because the bench drives the
+word line and bit lines ideally. The array write bench adds the word-line
+driver and the bit-line wires.
+
+Mismatch
+--------
+
+The spread below comes from ``python3 sizing/run.py mismatch``
+(``build/sizing/mismatch.txt``), with the kit's ``mos_*_mismatch`` sections
+and 20 samples per row. Read SNM and write time use 20 copies of the bench
+circuit in one run, so each copy draws its own deviations. The write trip
+uses one run per sample, seeded 12 to 31, for the reason given under
+problems. The other runs are seeded 11.
+
+=============  =========  ========  =========  ========  ========
+Figure         Corner     Mean      Sigma      Min       Max
+=============  =========  ========  =========  ========  ========
+read SNM (mV)  ff_cold    210.3     7.4        198.9     222.9
+read SNM (mV)  fs_hot     167.5     6.1        156.4     178.3
+write trip     sf_cold    275.9     26.2       230.9     334.6
+(mV)
+write time     sf_cold    0.048     0.002      0.044     0.054
+(ns)
+write time     ss_cold    0.049     0.002      0.045     0.055
+(ns)
+=============  =========  ========  =========  ========  ========
+
+The weakest sample is 96 mV above the read SNM limit and 171 mV above the
+write trip limit, so the 40-sample rows of the sign-off are expected to pass.
+The sign-off's own 40-sample runs were not made here.
+
+Problems found
+--------------
+
+* The design review reports that a 0.15 um pull-up with a 0.2 um access
+  device failed to write at sf_cold. We did not reproduce that failure.
+  Candidate b (0.2 um access, 0.3 um pull-down, 0.15 um pull-up) gave a
+  238 mV write trip and a 57 ps write time at sf_cold with ideal bit-line
+  drivers. The conditions of that probe (pull-down size, driver, bit-line
+  load) are not recorded, so the array write bench must check the write at
+  sf_cold again.
+* Setting ``rndseed`` in ``.spiceinit`` or with ``ngspice -D rndseed=N`` did
+  not make the mismatch draws repeat between runs. The command ``setseed N``
+  given before ``source`` did, so every mismatch run is started from a small
+  driver deck that seeds and then sources the netlist.
+* With 20 storage halves in one write-trip DC sweep, the first flip made
+  ngspice fall back to source stepping, which reset every other half, and 19
+  of 20 samples reported the same trip level. The write trip is therefore run
+  one half per process.
+
+Not run
+-------
+
+* Hold SNM in retention mode (VGND raised by the footer) and its mismatch
+  spread at ss_hot, which the footer sizing must cover.
+* Leakage of the chosen bit, and any bench with wiring or extraction.
+* The bit area, which depends on the layout. Every device is at or near the
+  kit's minimum width, so the area is set by the PCells' diffusion ends and
+  contacts rather than by the widths.
+
+Well ties
+---------
+
+To be written with the layout.

@@ -1,0 +1,12 @@
+JOBS ?= 2
+
+.PHONY: all segment halved cell storage mismatch clean
+
+all:
+	cd .. && python3 sizing/run.py all --jobs $(JOBS)
+
+segment halved cell storage mismatch:
+	cd .. && python3 sizing/run.py $@ --jobs $(JOBS)
+
+clean:
+	rm -rf ../build/sizing

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SIZING = Path(__file__).resolve().parent
+ROOT = SIZING.parent
+BUILD = ROOT / "build" / "sizing"
+
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 27),
+    "ss_hot": ("mos_ss", 1.08, 125),
+    "ss_cold": ("mos_ss", 1.08, -40),
+    "ff_hot": ("mos_ff", 1.32, 125),
+    "ff_cold": ("mos_ff", 1.32, -40),
+    "sf_cold": ("mos_sf", 1.08, -40),
+    "fs_hot": ("mos_fs", 1.08, 125),
+    "tt_hot": ("mos_tt", 1.20, 125),
+}
+
+# CHOSEN SIZES (um)
+COMPARE_WIDTH = 0.15
+STORE = {"wax": 0.15, "lax": 0.13, "wpd": 0.2, "lpd": 0.13, "wpu": 0.15, "lpu": 0.13}
+PERIPHERY = {"wpre": 0.5, "wsp": 0.15, "lsp": 0.13, "wsn": 0.15, "lsn": 0.5}
+MIN_WIDTH = 0.15
+
+# STUDY SETTINGS
+WIDTHS = [0.15, 0.3, 0.45, 0.6]
+SEGMENT_CORNERS = ["ss_cold", "sf_cold", "ff_hot", "tt"]
+HALVED_CORNERS = ["ss_cold", "sf_cold"]
+HALVED_REFERENCE = 0.3
+STORE_CANDIDATES = {
+    "a": {"wax": 0.15, "lax": 0.13, "wpd": 0.2, "lpd": 0.13, "wpu": 0.15, "lpu": 0.13},
+    "b": {"wax": 0.2, "lax": 0.13, "wpd": 0.3, "lpd": 0.13, "wpu": 0.15, "lpu": 0.13},
+    "c": {"wax": 0.15, "lax": 0.13, "wpd": 0.3, "lpd": 0.13, "wpu": 0.15, "lpu": 0.13},
+    "d": {"wax": 0.2, "lax": 0.13, "wpd": 0.4, "lpd": 0.13, "wpu": 0.15, "lpu": 0.13},
+    "e": {"wax": 0.2, "lax": 0.13, "wpd": 0.3, "lpd": 0.13, "wpu": 0.15, "lpu": 0.26},
+}
+STORE_CORNERS = ["ss_cold", "sf_cold", "ff_cold", "fs_hot"]
+SEED = 11
+SAMPLES = 20
+MISMATCH = [("snm_mc", "ff_cold"), ("snm_mc", "fs_hot"), ("writetime_mc", "sf_cold"),
+            ("writetime_mc", "ss_cold")]
+TRIP_MISMATCH = ["sf_cold"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+class Job:
+    def __init__(self, name, deck, corner, params, seed=None):
+        self.name = name
+        self.deck = deck
+        self.corner = corner
+        self.params = params
+        self.seed = seed
+        self.figures = {}
+        self.error = None
+
+    def write(self):
+        folder = BUILD / "runs" / self.name
+        folder.mkdir(parents=True, exist_ok=True)
+        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        section, vdd, temp = CORNERS[self.corner]
+        if self.seed is not None:
+            section += "_mismatch"
+        here = Path(os.path.relpath(SIZING, folder))
+        lines = [f"sizing {self.name}",
+                 f".lib cornerMOSlv.lib {section}",
+                 f".temp {temp}",
+                 f".param vdd={vdd}"]
+        lines += [f".param {key}={value}" for key, value in self.params.items()]
+        lines += [f".include {here / 'cells.spice'}",
+                  f".include {here / self.deck}",
+                  ".end"]
+        (folder / "top.cir").write_text("\n".join(lines) + "\n")
+        top = "top.cir"
+        if self.seed is not None:
+            # The seed must be set before the netlist is read, because the
+            # kit draws its agauss deviations while parsing.
+            driver = ["mismatch driver", ".control", f"setseed {self.seed}",
+                      "source top.cir", ".endc", ".end"]
+            (folder / "driver.cir").write_text("\n".join(driver) + "\n")
+            top = "driver.cir"
+        return folder, top
+
+    def run(self):
+        folder, top = self.write()
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", top], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=600)
+        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+        for line in result.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+        if result.returncode != 0 or not self.figures:
+            self.error = f"ngspice exit {result.returncode}, see {folder / 'ngspice.log'}"
+        return self
+
+
+def run_all(jobs, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(Job.run, jobs))
+    failed = [job for job in done if job.error]
+    for job in failed:
+        print(f"{job.name}: {job.error}", file=sys.stderr)
+    return done, failed
+
+
+def store_params(store):
+    return {key: um(value) for key, value in store.items()}
+
+
+def compare_params(data_width, search_width):
+    return {"wcd": um(data_width), "wcs": um(search_width), "lcmp": "0.13u"}
+
+
+def segment_jobs(widths, corners, tag="w", data_scale=1.0, search_scale=1.0):
+    jobs = []
+    for width in widths:
+        compare = compare_params(width * data_scale, width * search_scale)
+        for corner in corners:
+            base = {**compare, **store_params(STORE)}
+            for key in (0, 1):
+                params = {**base, **{k: um(v) for k, v in PERIPHERY.items()}, "key0": key}
+                jobs.append(Job(f"segment_{tag}{width:.3f}_{corner}_key{key}",
+                                "segment6.spice", corner, params))
+            if tag == "w":
+                for state, d1 in (("one", 1), ("x", 0)):
+                    params = {**base, "d1": d1, "d2": 0}
+                    jobs.append(Job(f"cap_{width:.3f}_{corner}_{state}",
+                                    "segment6_cap.spice", corner, params))
+    return jobs
+
+
+def write_results(name, rows):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / f"{name}.txt"
+    path.write_text("".join(f"{key} = {value:.4g}\n" for key, value in rows))
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def figure(jobs, name, key):
+    for job in jobs:
+        if job.name == name:
+            return job.figures.get(key, math.nan)
+    return math.nan
+
+
+def study_segment(args):
+    widths = args.width or WIDTHS
+    corners = args.corner or SEGMENT_CORNERS
+    done, failed = run_all(segment_jobs(widths, corners), args.jobs)
+    rows = []
+    print(f"{'width':>6} {'corner':>8} {'delay ns':>9} {'C_ML fF':>8} {'C_ML X':>7} "
+          f"{'C_SL fF':>8} {'E_ML fJ':>8} {'lost':>5}")
+    for width in widths:
+        for corner in corners:
+            stem = f"{width:.3f}_{corner}"
+            delays = [figure(done, f"segment_w{stem}_key{k}", "segment.delay_ns") for k in (0, 1)]
+            lost = sum(figure(done, f"segment_w{stem}_key{k}", "segment.lost_states") for k in (0, 1))
+            lost += sum(figure(done, f"cap_{stem}_{s}", "cap.lost_states") for s in ("one", "x"))
+            cml = figure(done, f"cap_{stem}_one", "cap.ml_ff_per_bit")
+            cmlx = figure(done, f"cap_{stem}_x", "cap.ml_ff_per_bit")
+            csl = figure(done, f"cap_{stem}_one", "cap.sl_ff_per_bit")
+            energy = figure(done, f"cap_{stem}_one", "cap.ml_energy_fj_per_bit")
+            prefix = f"segment.w{width:.2f}.{corner}"
+            rows += [(f"{prefix}.delay_pair_a_ns", delays[0]),
+                     (f"{prefix}.delay_pair_b_ns", delays[1]),
+                     (f"{prefix}.delay_ns", max(delays)),
+                     (f"{prefix}.cml_ff_per_bit", cml),
+                     (f"{prefix}.cml_x_ff_per_bit", cmlx),
+                     (f"{prefix}.csl_ff_per_bit", csl),
+                     (f"{prefix}.eml_fj_per_bit", energy),
+                     (f"{prefix}.lost_states", lost)]
+            print(f"{width:6.2f} {corner:>8} {max(delays):9.3f} {cml:8.3f} {cmlx:7.3f} "
+                  f"{csl:8.3f} {energy:8.3f} {lost:5.0f}")
+    write_results("segment", rows)
+    return not failed
+
+
+def study_halved(args):
+    # The drawable reference width shows what the halving does where it can
+    # be drawn.
+    widths = sorted({COMPARE_WIDTH, HALVED_REFERENCE})
+    cases = [("both", 0.5, 0.5), ("search", 1.0, 0.5), ("data", 0.5, 1.0)]
+    jobs = []
+    for width in widths:
+        jobs += segment_jobs([width], HALVED_CORNERS, tag="clean")
+        for case, data_scale, search_scale in cases:
+            jobs += segment_jobs([width], HALVED_CORNERS, tag=case, data_scale=data_scale,
+                                 search_scale=search_scale)
+    done, failed = run_all(jobs, args.jobs)
+    rows = []
+    print(f"{'width':>6} {'halved':>7} {'drawn':>5} {'case':>7} {'corner':>8} {'delay ns':>9} {'change %':>9}")
+    for width in widths:
+        drawable = width / 2 >= MIN_WIDTH - 1e-9
+        rows.append((f"halved.w{width:.2f}.drawable", float(drawable)))
+        for corner in HALVED_CORNERS:
+            def worst(tag):
+                return max(figure(done, f"segment_{tag}{width:.3f}_{corner}_key{k}",
+                                  "segment.delay_ns") for k in (0, 1))
+            clean = worst("clean")
+            rows.append((f"halved.w{width:.2f}.{corner}.clean_delay_ns", clean))
+            print(f"{width:6.2f} {'':>7} {'':>5} {'clean':>7} {corner:>8} {clean:9.3f}")
+            for case, _, _ in cases:
+                delay = worst(case)
+                change = 100 * (delay / clean - 1)
+                rows += [(f"halved.w{width:.2f}.{corner}.{case}_delay_ns", delay),
+                         (f"halved.w{width:.2f}.{corner}.{case}_change_pct", change)]
+                print(f"{width:6.2f} {width / 2:7.3f} {'yes' if drawable else 'no':>5} "
+                      f"{case:>7} {corner:>8} {delay:9.3f} {change:9.1f}")
+    write_results("halved", rows)
+    return not failed
+
+
+def cell_jobs(prefix, store, corners):
+    jobs = []
+    params = {**compare_params(COMPARE_WIDTH, COMPARE_WIDTH), **store_params(store)}
+    for corner in corners:
+        for deck in ("snm", "writetrip", "writetime"):
+            jobs.append(Job(f"{prefix}_{deck}_{corner}", f"{deck}.spice", corner, params))
+    return jobs
+
+
+CELL_FIGURES = [("snm.hold_mv", "hold mV"), ("snm.read_mv", "read mV"),
+                ("write.trip_mv", "trip mV"), ("write.time_ns", "write ns")]
+
+
+def cell_table(done, prefix, corners, label):
+    rows = []
+    print(f"{label:>8} {'corner':>8} " + " ".join(f"{title:>9}" for _, title in CELL_FIGURES))
+    for corner in corners:
+        values = []
+        for key, _ in CELL_FIGURES:
+            deck = {"snm": "snm", "write": "writetrip" if "trip" in key else "writetime"}[key.split(".")[0]]
+            value = figure(done, f"{prefix}_{deck}_{corner}", key)
+            values.append(value)
+            rows.append((f"{prefix}.{corner}.{key}", value))
+        print(f"{label:>8} {corner:>8} " + " ".join(f"{value:9.3f}" for value in values))
+    return rows
+
+
+def study_cell(args):
+    corners = args.corner or list(CORNERS)
+    done, failed = run_all(cell_jobs("cell", STORE, corners), args.jobs)
+    rows = cell_table(done, "cell", corners, "chosen")
+    write_results("cell", rows)
+    return not failed
+
+
+def study_storage(args):
+    corners = args.corner or STORE_CORNERS
+    jobs = []
+    for name, store in STORE_CANDIDATES.items():
+        jobs += cell_jobs(f"store_{name}", store, corners)
+    done, failed = run_all(jobs, args.jobs)
+    rows = []
+    for name, store in STORE_CANDIDATES.items():
+        print(f"candidate {name}: " + " ".join(f"{k}={v}" for k, v in store.items()))
+        rows += cell_table(done, f"store_{name}", corners, name)
+    write_results("storage", rows)
+    return not failed
+
+
+def study_mismatch(args):
+    params = {**compare_params(COMPARE_WIDTH, COMPARE_WIDTH), **store_params(STORE)}
+    jobs = [Job(f"mc_{deck}_{corner}", f"{deck}.spice", corner, params, seed=SEED)
+            for deck, corner in MISMATCH]
+    # One cell a run for the write trip. With many cells in one sweep, the
+    # source stepping that follows a flip resets every other cell too.
+    trips = [Job(f"mc_writetrip_{corner}_s{sample}", "writetrip.spice", corner, params,
+                 seed=SEED + sample)
+             for corner in TRIP_MISMATCH for sample in range(1, SAMPLES + 1)]
+    done, failed = run_all(jobs + trips, args.jobs)
+    for corner in TRIP_MISMATCH:
+        merged = Job(f"mc_writetrip_{corner}", "writetrip.spice", corner, params)
+        for job in done:
+            if job.name.startswith(merged.name + "_s"):
+                sample = job.name.rsplit("_s", 1)[1]
+                merged.figures[f"write.trip_mv.s{sample}"] = job.figures.get("write.trip_mv", math.nan)
+        done = [job for job in done if job not in trips] + [merged]
+    rows = [("mismatch.seed", SEED)]
+    print(f"{'figure':>16} {'corner':>8} {'n':>3} {'mean':>8} {'sigma':>7} {'min':>8} {'max':>8}")
+    for job in done:
+        names = sorted({re.sub(r"\.s\d+$", "", key) for key in job.figures})
+        for name in names:
+            samples = [v for k, v in job.figures.items() if re.fullmatch(re.escape(name) + r"\.s\d+", k)]
+            if not samples:
+                continue
+            stats = [("n", len(samples)), ("mean", statistics.mean(samples)),
+                     ("sigma", statistics.stdev(samples)), ("min", min(samples)),
+                     ("max", max(samples))]
+            rows += [(f"mismatch.{job.corner}.{name}.{key}", value) for key, value in stats]
+            print(f"{name:>16} {job.corner:>8} {len(samples):3d} " +
+                  " ".join(f"{value:8.3f}" for _, value in stats[1:]))
+    write_results("mismatch", rows)
+    return not failed
+
+
+STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
+           "storage": study_storage, "mismatch": study_mismatch}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("study", choices=[*STUDIES, "all"])
+    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--width", action="append", type=float)
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2, 3, 4])
+    args = parser.parse_args()
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    studies = list(STUDIES) if args.study == "all" else [args.study]
+    passed = True
+    for study in studies:
+        passed = STUDIES[study](args) and passed
+    sys.exit(0 if passed else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+"""Layers and design rules of IHP SG13G2 that the generators draw with, in nm."""
+
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+GRID = 5
+
+# GDS LAYERS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+METALS = ("Metal1", "Metal2", "Metal3")
+
+# DESIGN RULES
+ACTIV_WIDTH = 150
+ACTIV_SPACE = 210
+POLY_WIDTH = 130
+POLY_SPACE = 180
+POLY_ACTIV_SPACE = 70
+POLY_EXTENSION = 180
+CONT = 160
+CONT_SPACE = 180
+CONT_ACTIV_ENCLOSURE = 70
+CONT_POLY_ENCLOSURE = 70
+CONT_POLY_ACTIV_SPACE = 140
+CONT_GATE_SPACE = 110
+METAL1_WIDTH = 160
+METAL1_SPACE = 180
+METAL1_END = 50
+VIA = 190
+VIA_SPACE = 220
+VIA_END = 50
+METAL_WIDTH = 200
+METAL_SPACE = 210
+PSD_ENCLOSURE = 180
+NWELL_ENCLOSURE = 310
+NWELL_NACTIV_SPACE = 310
+NWELL_TAP_ENCLOSURE = 240
+
+# DEVICES
+MIN_WIDTH = 150
+MIN_LENGTH = 130
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def check_technology(name):
+    if name != TECHNOLOGY:
+        raise ValueError(f"unknown technology '{name}': the generators draw only for {TECHNOLOGY}")
+
+
+def snap(value):
+    """Round a length in nm to the manufacturing grid."""
+    return GRID * round(value / GRID)
