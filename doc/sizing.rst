@@ -317,4 +317,35 @@ Not run
 Well ties
 ---------
 
-To be written with the layout.
+Every bit-column cell carries its own ties at its lower and upper edges, and
+a tie on an edge is shared with the cell that abuts there. Each cell is
+therefore judged alone with its wells tied. We chose this over row cells
+judged between taps for two reasons.
+
+* The sign-off command judges a cell of kind "analog" as a block with its
+  wells tied inside, which is its default. Row cells between taps would need
+  the tap to be listed and to pass LVS itself, and a cell with no device
+  fails LVS in that kind (design review, DR10).
+* The cost in area is small. A tie is a 0.3 um diffusion strip centred on the
+  edge, so half of it lies in each of the two cells that meet there.
+
+==================  ====================  ====================
+Cell                Lower edge            Upper edge
+==================  ====================  ====================
+tincup_store        substrate tie (VSS)   well tie (VDD)
+tincup_compare      substrate tie (VSS)   substrate tie (VSS)
+==================  ====================  ====================
+
+The bit places the compare stack between its two storage halves, with the
+lower half turned by 180 degrees. Each half's substrate tie then coincides
+with one of the compare stack's, and the bit has well ties on its top and
+bottom edges, which mirrored words share. A tie's diffusion stops 0.12 um
+(substrate) or 0.24 um (well) short of the cell's side, so the ties of two
+columns side by side stand at the diffusion spacing, while the Metal1 rail,
+the pSD and the NWell run to the side and merge with the neighbour's.
+
+With these sizes the bit is 4.24 um by 7.40 um between its boundaries
+(31.4 um\ :sup:`2`). ``signoff run signoff/tincup_cells.toml`` reports
+34.68 um\ :sup:`2` as ``tincup_bit.area_um2``, the bounding box, which also
+counts the NWell that encloses the well ties 0.39 um past the top and bottom
+edges. That meets the 35 um\ :sup:`2` stretch row.

@@ -49,6 +49,13 @@ SAMPLES = 20
 MISMATCH = [("snm_mc", "ff_cold"), ("snm_mc", "fs_hot"), ("writetime_mc", "sf_cold"),
             ("writetime_mc", "ss_cold")]
 TRIP_MISMATCH = ["sf_cold"]
+RETENTION_CORNERS = ["ss_cold", "sf_cold", "ss_hot", "fs_hot"]
+RETENTION_LEVELS = [0.0, 0.3, 0.5, 0.6, 0.7]
+RETENTION_MISMATCH = {"corners": ["ss_cold", "sf_cold"], "vgnd": 0.6, "seed": SEED}
+SEARCH_MISMATCH = {"corners": ["ss_cold", "sf_cold"], "seeds": range(12, 12 + SAMPLES),
+                   "tstop": "2.0n"}
+SNM_LIMIT = 60.0
+END_GAP_MV = 5.0  # butterfly ends apart by more than this cannot be read
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -58,12 +65,13 @@ def um(value):
 
 
 class Job:
-    def __init__(self, name, deck, corner, params, seed=None):
+    def __init__(self, name, deck, corner, params, seed=None, overrides=None):
         self.name = name
         self.deck = deck
         self.corner = corner
         self.params = params
         self.seed = seed
+        self.overrides = overrides or {}
         self.figures = {}
         self.error = None
 
@@ -82,8 +90,11 @@ class Job:
                  f".param vdd={vdd}"]
         lines += [f".param {key}={value}" for key, value in self.params.items()]
         lines += [f".include {here / 'cells.spice'}",
-                  f".include {here / self.deck}",
-                  ".end"]
+                  f".include {here / self.deck}"]
+        # ngspice keeps the last definition of a parameter, so these replace
+        # the bench's own defaults.
+        lines += [f".param {key}={value}" for key, value in self.overrides.items()]
+        lines += [".end"]
         (folder / "top.cir").write_text("\n".join(lines) + "\n")
         top = "top.cir"
         if self.seed is not None:
@@ -310,8 +321,113 @@ def study_mismatch(args):
     return not failed
 
 
+def spread(samples):
+    return [("n", len(samples)), ("min", min(samples)), ("mean", statistics.mean(samples)),
+            ("sigma", statistics.stdev(samples)), ("max", max(samples))]
+
+
+def retention_limit(grid):
+    points = sorted(grid.items())
+    for (low, low_snm), (high, high_snm) in zip(points, points[1:]):
+        if high_snm < SNM_LIMIT <= low_snm:
+            return low + (high - low) * (low_snm - SNM_LIMIT) / (low_snm - high_snm)
+    return math.nan
+
+
+def study_review(args):
+    store = {**compare_params(COMPARE_WIDTH, COMPARE_WIDTH), **store_params(STORE)}
+    segment = {**store, **{k: um(v) for k, v in PERIPHERY.items()}}
+    window = {"tstop": SEARCH_MISMATCH["tstop"]}
+
+    # SEARCH DELAY
+    # Both key senses of a sample share its seed. The two decks differ only
+    # in source levels, so they draw the same deviations.
+    jobs = []
+    for corner in SEARCH_MISMATCH["corners"]:
+        for key in (0, 1):
+            params = {**segment, "key0": key}
+            jobs.append(Job(f"review_search_{corner}_key{key}", "segment6.spice", corner,
+                            params, overrides=window))
+            jobs += [Job(f"review_search_{corner}_key{key}_s{seed}", "segment6.spice", corner,
+                         params, seed=seed, overrides=window)
+                     for seed in SEARCH_MISMATCH["seeds"]]
+
+    # RETENTION HOLD SNM
+    jobs += [Job(f"review_retention_{corner}", "snm_ret.spice", corner, store)
+             for corner in RETENTION_CORNERS]
+    vgnd = RETENTION_MISMATCH["vgnd"]
+    jobs += [Job(f"review_retention_mc_{corner}", "snm_ret_mc.spice", corner,
+                 {**store, "vgnd": vgnd}, seed=RETENTION_MISMATCH["seed"])
+             for corner in RETENTION_MISMATCH["corners"]]
+
+    done, failed = run_all(jobs, args.jobs)
+    rows = [("review.snm_limit_mv", SNM_LIMIT)]
+
+    print(f"{'corner':>8} " + " ".join(f"{f'{level:.1f} V':>7}" for level in RETENTION_LEVELS)
+          + f" {'limit V':>8}")
+    for corner in RETENTION_CORNERS:
+        job = next(job for job in done if job.name == f"review_retention_{corner}")
+        def levels(name):
+            return {int(key.rsplit(".v", 1)[1]) / 1e3: value
+                    for key, value in job.figures.items() if key.startswith(f"retention.{name}.v")}
+        grid, gaps = levels("hold_mv"), levels("end_mv")
+
+        # The lobe is read only up to the first level whose curve ends part.
+        top = math.nan
+        for level in sorted(grid):
+            if gaps.get(level, math.inf) > END_GAP_MV:
+                break
+            top = level
+        grid = {level: value for level, value in grid.items() if level <= top}
+
+        values = [grid.get(level, math.nan) for level in RETENTION_LEVELS]
+        limit = retention_limit(grid)
+        rows += [(f"review.retention.{corner}.hold_mv.v{1e3 * level:.0f}", value)
+                 for level, value in zip(RETENTION_LEVELS, values)]
+        rows += [(f"review.retention.{corner}.limit_vgnd_v", limit),
+                 (f"review.retention.{corner}.readable_top_v", top),
+                 (f"review.retention.{corner}.readable_top_hold_mv", grid.get(top, math.nan))]
+        print(f"{corner:>8} " + " ".join(f"{value:7.1f}" for value in values) +
+              f" {limit:8.3f}  readable to {top:.2f} V ({grid.get(top, math.nan):.1f} mV)")
+
+    print(f"{'corner':>8} {'figure':>16} {'n':>3} {'min':>8} {'mean':>8} {'sigma':>7} {'max':>8}")
+    rows += [("review.retention_mc.seed", RETENTION_MISMATCH["seed"]),
+             ("review.retention_mc.vgnd_v", vgnd)]
+    for corner in RETENTION_MISMATCH["corners"]:
+        job = next(job for job in done if job.name == f"review_retention_mc_{corner}")
+        samples = [value for key, value in job.figures.items()
+                   if key.startswith("retention.hold_mv.s")]
+        stats = spread(samples) if len(samples) > 1 else [("n", len(samples))]
+        rows += [(f"review.retention_mc.{corner}.hold_mv.{key}", value) for key, value in stats]
+        rows += [(f"review.retention_mc.{corner}.end_mv_max",
+                  job.figures.get("retention.end_mv.max", math.nan))]
+        print(f"{corner:>8} {'hold mV':>16} " + " ".join(f"{value:8.3f}" for _, value in stats))
+
+    rows += [("review.search.window_ns", float(SEARCH_MISMATCH["tstop"].rstrip("n")) - 1.2)]
+    for corner in SEARCH_MISMATCH["corners"]:
+        def delay(suffix):
+            return max(figure(done, f"review_search_{corner}_key{key}{suffix}", "segment.delay_ns")
+                       for key in (0, 1))
+        nominal = delay("")
+        samples = [delay(f"_s{seed}") for seed in SEARCH_MISMATCH["seeds"]]
+        lost = sum(job.figures.get("segment.lost_states", math.nan) for job in done
+                   if job.name.startswith(f"review_search_{corner}_"))
+        rows += [(f"review.search.{corner}.nominal_delay_ns", nominal)]
+        rows += [(f"review.search.{corner}.delay_ns.{key}", value) for key, value in spread(samples)]
+        rows += [(f"review.search.{corner}.lost_states", lost)]
+        print(f"{corner:>8} {'delay ns':>16} " +
+              " ".join(f"{value:8.3f}" for _, value in spread(samples)) + f"  nominal {nominal:.3f}")
+
+    write_results("review", rows)
+    return not failed
+
+
 STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
-           "storage": study_storage, "mismatch": study_mismatch}
+           "storage": study_storage, "mismatch": study_mismatch,
+           "review": study_review}
+# The review probes add about 80 s on two cores, which would take the whole
+# study past four minutes, so they run only when named.
+DEFAULT_STUDIES = ["segment", "halved", "cell", "storage", "mismatch"]
 
 
 def main():
@@ -323,7 +439,7 @@ def main():
     args = parser.parse_args()
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
-    studies = list(STUDIES) if args.study == "all" else [args.study]
+    studies = DEFAULT_STUDIES if args.study == "all" else [args.study]
     passed = True
     for study in studies:
         passed = STUDIES[study](args) and passed

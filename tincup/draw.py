@@ -33,13 +33,17 @@ class Device:
     """A placed kit transistor, with the centres of its gate and diffusion contacts in the parent's nm."""
 
     kind: str
-    width: int
+    width: int  # of one finger
     length: int
-    gate: int
+    gates: list
     contacts: list
     centre: int
     poly: tuple  # bottom and top of the gate poly
     active: tuple  # bottom and top of the diffusion, pads included
+
+    @property
+    def gate(self):
+        return self.gates[0]
 
 
 class Canvas:
@@ -81,8 +85,8 @@ class Canvas:
         self.box("prBoundary", 0, 0, width, height)
 
     # DEVICES
-    def variant(self, kind, width, length):
-        """The kit's PCell variant for one finger, after the sizes are checked."""
+    def variant(self, kind, width, length, fingers=1):
+        """The kit's PCell variant, after the sizes are checked. The width is that of one finger."""
         if kind not in tech.MODELS:
             raise ValueError(f"unknown device kind '{kind}'")
         width, length = nm(width), nm(length)
@@ -91,28 +95,32 @@ class Canvas:
                              f"{micron(tech.MIN_WIDTH)}/{micron(tech.MIN_LENGTH)}")
         if width < 300 and width % 10:
             raise ValueError(f"{kind} width {micron(width)} under 0.3 um must be a multiple of 10 nm")
-        params = {"model": tech.MODELS[kind], "w": micron(width), "l": micron(length), "ng": "1", "m": "1"}
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise ValueError(f"cannot draw {fingers!r} fingers")
+        params = {"model": tech.MODELS[kind], "w": micron(width * fingers), "ws": micron(width), "l": micron(length),
+                  "ng": str(fingers), "m": "1"}
         variant = self.layout.create_cell(kind, tech.LIBRARY, params)
         if variant is None:
             raise RuntimeError(f"the kit's {tech.LIBRARY} library has no {kind} cell; is KLAYOUT_PATH set?")
         return variant, width, length
 
     def pitch(self, kind, width, length):
-        """Distance from the gate's centre to either diffusion contact's centre."""
+        """Distance from a one-finger device's gate centre to either diffusion contact's centre."""
         variant, _, _ = self.variant(kind, width, length)
         gate = variant.bbox_per_layer(self.layer("GatPoly")).center().x
         return max(abs(shape.bbox().center().x - gate) for shape in variant.shapes(self.layer("Cont")).each())
 
-    def mos(self, kind, width, length, gate, centre):
-        """A one-finger kit transistor with its gate centred on x = gate and its diffusion centred on y = centre."""
-        variant, width, length = self.variant(kind, width, length)
+    def mos(self, kind, width, length, gate, centre, fingers=1):
+        """A kit transistor with its first gate centred on x = gate and its diffusion centred on y = centre."""
+        variant, width, length = self.variant(kind, width, length, fingers)
         pads = max(width, 300)
-        origin = variant.bbox_per_layer(self.layer("GatPoly")).center().x
-        x, y = tech.snap(gate - origin), tech.snap(centre - pads / 2)
+        gates = sorted({shape.bbox().center().x for shape in variant.shapes(self.layer("GatPoly")).each()})
+        x, y = tech.snap(gate - gates[0]), tech.snap(centre - pads / 2)
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(x, y)))
         poly = variant.bbox_per_layer(self.layer("GatPoly"))
-        contacts = sorted(shape.bbox().center().x + x for shape in variant.shapes(self.layer("Cont")).each())
-        return Device(kind, width, length, gate, contacts, centre, (poly.bottom + y, poly.top + y), (y, y + pads))
+        contacts = sorted({shape.bbox().center().x + x for shape in variant.shapes(self.layer("Cont")).each()})
+        return Device(kind, width, length, [g + x for g in gates], contacts, centre,
+                      (poly.bottom + y, poly.top + y), (y, y + pads))
 
     # CONTACTS AND VIAS
     def poly_contact(self, x, y, pad_left=None, pad_right=None):

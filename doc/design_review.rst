@@ -1,0 +1,149 @@
+Design review findings
+======================
+
+The plan was reviewed once before design work (DR1 to DR12), and a second
+reading of the plan and the specification raised five more cases (R2.1 to
+R2.5). Each row names the test or run that covers the finding now, or the
+part that will carry it where that part is not built yet. Every open item
+also stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - CI as first planned needed 131 to 142 core-minutes, over 60 minutes
+       on two cores.
+     - Footer penalty on the segments, faults aimed at one corner, benches
+       with .ic, KLU and a 20 ps step, CI timed on two cores.
+     - ``.ci/run`` prints the time of ``make test``. The block's budget is
+       timed with the first extracted block testbench.
+   * - DR2
+     - high
+     - Full-swing parallel evaluation costs about 10.8 fJ per bit against
+       the 8 fJ row.
+     - Per-term energy table from the drawn pitches, closed below 8 fJ
+       before the block is laid out.
+     - The sizing study gives the ML term of the chosen 0.15 um compare
+       stack, 0.81 fJ per bit at tt before wiring (``python3 sizing/run.py
+       segment``, run by ``make test``). The full table comes with the
+       periphery.
+   * - DR3
+     - high
+     - The narrow-width effect hides a halved compare width, and 0.075 um
+       can't be drawn.
+     - Width chosen on delay and energy alone, fault aimed at the
+       datasheet's delay row, a listed miss where it can't show.
+     - ``python3 sizing/run.py halved`` (run by ``make test``). The chosen
+       0.15 um width halves below the kit's minimum, so the fault is a listed
+       miss in ``signoff/pending``.
+   * - DR4
+     - medium
+     - A fourfold keeper slows the miss but does not stop it.
+     - Keeper sized by a written rule, length fixed before layout.
+     - The precharge cell (tincup_precharge).
+   * - DR5
+     - medium
+     - With the diode deleted the retention SNM lands on the 60 mV limit.
+     - One fault entry aimed at retention_snm_all, VGND from a settled
+       operating point.
+     - The footer (tincup_footer) and the segments.
+   * - DR6
+     - medium
+     - The sense PMOS's leakage takes the retention margin.
+     - Sense trip set by a long NMOS, sense PMOS near minimum.
+     - The precharge cell and the footer.
+   * - DR7
+     - high
+     - KLayout-PEX names nets apart from the schematic, so probes of inner
+       nets void their runs.
+     - Nets renamed through the LVS cross-reference, with a test of every
+       probed node.
+     - The segments. The central cells are signed off on the command's own
+       Magic extraction (``signoff run signoff/tincup_cells.toml``, pex).
+   * - DR8
+     - medium
+     - A key that changes at the precharge edge glitches a search line.
+     - Separate EVAL strobe with setup and hold of SK and SM.
+     - The search-line driver (tincup_sldriver).
+   * - DR9
+     - medium
+     - A one-cycle energy window leaves out the match-line recharge.
+     - Two cycles, the second integrated, and a term-by-term cross-check.
+     - The block's energy testbench.
+   * - DR10
+     - medium
+     - Cells with no device, and tapless primitives, fail LVS alone.
+     - Such cells judged inside cells with devices, bit-column cells with
+       ties of their own or between taps.
+     - ``signoff run signoff/tincup_cells.toml``: drc and lvs pass on
+       tincup_store, tincup_compare and tincup_bit, which carry their own
+       ties. tincup_tap is not listed and waits for the guard-ring tile.
+   * - DR11
+     - medium
+     - Benches that start from unknown cell states read wrong leakage and
+       SNM.
+     - Every storage node set, a ``lost_states`` count held at 0.
+     - Every sizing testbench sets each storage node with .ic and prints
+       the count, which was 0 in every run (``make -C sizing``). The
+       project row comes with the signed-off testbenches.
+   * - DR12
+     - low
+     - No storable value misses every key after power-on.
+     - WM and WD both high write D1 = D2 = 1, which misses every unmasked
+       key.
+     - ``tests/test_encoding.py`` runs all 12 pairs of stored value and key
+       on the schematic bit, the invalid value among them. The write path
+       comes with the write driver.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Case
+     - Status
+     - Covered by
+   * - R2.1
+     - Retention SNM is sampled for mismatch only at ss_hot, while retention
+       VGND is highest at the cold corners.
+     - Not built yet. A project row for 40 samples at ss_cold and sf_cold
+       comes with the footer.
+     - ``python3 sizing/run.py review`` probes the hold SNM at a fixed VGND
+       (the sizing notes, probes for the second review).
+   * - R2.2
+     - WSEL, WD and WM have no setup or hold around WE, so ending a write
+       can corrupt another word.
+     - Not built yet. The rule is written in the pending row, and the write
+       testbench runs at those limits with the block.
+     - The block (``signoff/pending``).
+   * - R2.3
+     - MATCH has no specified delay, load or valid window, and is high for
+       every word during precharge.
+     - Not built yet. Datasheet rows for EVAL to MATCH into a stated load
+       and MATCH hold after PREB falls come with the block.
+     - The block (``signoff/pending``).
+   * - R2.4
+     - Search delay and false misses are never simulated with mismatch.
+     - Not built yet. Segment rows with mismatch samples come with the
+       segments, and the datasheet's guard band is derived from the spread.
+     - ``python3 sizing/run.py review`` probes the delay spread on the
+       schematic segment (the sizing notes, probes for the second review).
+   * - R2.5
+     - No check writes words 1 to 14 through the ports or reads their MATCH
+       as a miss.
+     - Not built yet. A run of the block's schematic that writes a different
+       value to each word comes with the block.
+     - The block (``signoff/pending``).

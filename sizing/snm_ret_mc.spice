@@ -1,0 +1,48 @@
+.csparam supply={vdd}
+
+* RETENTION BIAS
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VGND vgnd 0 {vgnd}
+VBL bl 0 {vdd}
+VWL wl 0 0
+VS s 0 0
+
+* The sweep spans VDD - VGND only, as in snm_ret.spice.
+BSV sv 0 V='v(s)*(v(vdd) - v(vgnd))'
+
+X1 sv wl bl vdd vgnd vss butterfly
+X2 sv wl bl vdd vgnd vss butterfly
+X3 sv wl bl vdd vgnd vss butterfly
+X4 sv wl bl vdd vgnd vss butterfly
+X5 sv wl bl vdd vgnd vss butterfly
+X6 sv wl bl vdd vgnd vss butterfly
+X7 sv wl bl vdd vgnd vss butterfly
+X8 sv wl bl vdd vgnd vss butterfly
+X9 sv wl bl vdd vgnd vss butterfly
+X10 sv wl bl vdd vgnd vss butterfly
+X11 sv wl bl vdd vgnd vss butterfly
+X12 sv wl bl vdd vgnd vss butterfly
+X13 sv wl bl vdd vgnd vss butterfly
+X14 sv wl bl vdd vgnd vss butterfly
+X15 sv wl bl vdd vgnd vss butterfly
+X16 sv wl bl vdd vgnd vss butterfly
+X17 sv wl bl vdd vgnd vss butterfly
+X18 sv wl bl vdd vgnd vss butterfly
+X19 sv wl bl vdd vgnd vss butterfly
+X20 sv wl bl vdd vgnd vss butterfly
+
+.control
+set num_threads=1
+dc vs -1 1 2m
+let k = 0
+let end_mv = 0
+let ends = length(v(x1.side)) - 1
+foreach x x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 x16 x17 x18 x19 x20
+  let k = k + 1
+  let hold_mv = 1e3*min(vecmax(v({$x}.side)), vecmax(-v({$x}.side)))
+  echo "retention.hold_mv.s$&k = $&hold_mv"
+  let end_mv = max(end_mv, 1e3*max(abs(v({$x}.side)[0]), abs(v({$x}.side)[ends])))
+end
+echo "retention.end_mv.max = $&end_mv"
+.endc

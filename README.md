@@ -1,0 +1,52 @@
+# TINCUP
+
+TINCUP (Ternary INdexed Compare Unit Primitives) is a library of layout primitives for NOR-type ternary CAM in IHP SG13G2, and the 16-word by 12-bit block built from them. Every device is an sg13_lv_nmos or sg13_lv_pmos drawn from the kit's SG13_dev PCells, and every figure must hold from 1.08 to 1.32 V and from -40 to 125 C after extraction.
+
+The generators are Python scripts on klayout.db that run under `klayout -zz`. Schematics are xschem, netlisted in batch mode, and the studies are ngspice decks.
+
+## Set-up on a fresh machine
+
+Two commands, from the project's root:
+
+    make          # builds every layout and netlist, then runs sign-off
+    make test     # builds them, runs the tests, the sizing study and sign-off
+
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest and the klayout module from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
+
+## What it needs
+
+| Tool | Used for |
+|---|---|
+| KLayout 0.30 | the generators (`klayout -zz`), with the kit's SG13_dev PCells |
+| xschem | schematics, netlisted with `scripts/netlist.sh` |
+| ngspice 45 | the sizing study (`make sizing`) |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, testbenches at the corners, mismatch, faults and goals |
+| Python 3.11 with pytest and klayout | the tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `tincup/` | drawing helpers (`draw.py`), the kit's layers and rules (`tech.py`), the bit column's pitch, tracks and device sizes (`floorplan.py`) |
+| `tincup/cells/` | one generator for each cell, and the tiler of the bit |
+| `xschem/` | schematics and symbols |
+| `sizing/` | the sizing study's decks and runner |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the sizing notes and the design review's findings with the test or run that covers each |
+| `tests/` | pytest cases |
+
+Built files go to `build/` and are never committed: `build/gds`, `build/schematic`, `build/sizing` and `build/signoff`.
+
+## Cells
+
+| Cell | Contents | Judged by sign-off |
+|---|---|---|
+| tincup_store | 6T storage half with its own ties | alone |
+| tincup_compare | 4T compare stack with its own substrate ties | alone |
+| tincup_bit | 16T cell, two storage halves and one compare stack tiled by abutment | alone |
+| tincup_tap | well-tap column of the bit's pitch and height | not yet, since a cell with no device fails LVS alone |
+
+The bit is 4.24 um wide and 7.4 um high between its boundaries. Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
