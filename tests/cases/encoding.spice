@@ -21,6 +21,9 @@ VBL2B bl2b 0 PWL(0 {d2*vdd} {tflip+tedge} {d2*vdd} {tflip+2*tedge} {(1-d2)*vdd}
 
 VPREB preb 0 PWL(0 0 {tprecharge} 0 {tprecharge+tedge} {vdd})
 XPRE ml preb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* The load stands in for the other five bits of a segment. A lone bit leaves
+* ML so light that the rising PREB lifts it well above VDD.
+CML ml 0 3f
 
 VSL sl 0 PWL(0 0 {tsearch} 0 {tsearch+tedge} {sl*vdd})
 VSLB slb 0 PWL(0 0 {tsearch} 0 {tsearch+tedge} {slb*vdd})
@@ -48,10 +51,21 @@ Xsinvalid_kmasked vdd encoding_case d1=1 d2=1 sl=0 slb=0
 set num_threads=1
 tran 5p $&tsample
 let last = length(time) - 1
-foreach case s0_k0 s0_k1 s0_kmasked s1_k0 s1_k1 s1_kmasked sx_k0 sx_k1 sx_kmasked sinvalid_k0 sinvalid_k1 sinvalid_kmasked
-  foreach node ml sl slb xbit.d1 xbit.d1b xbit.d2 xbit.d2b
-    let value = v(x$case.$node)[last]
-    echo "encoding.$node_$case = $&value"
-  end
+foreach case s0_k0 s0_k1 s0_kmasked s1_k0 s1_k1 s1_kmasked sx_k0 sx_k1 sx_kmasked
++ sinvalid_k0 sinvalid_k1 sinvalid_kmasked
+  let ml = v(x{$case}.ml)[last]
+  let sl = v(x{$case}.sl)[last]
+  let slb = v(x{$case}.slb)[last]
+  let d1 = v(x{$case}.xbit.d1)[last]
+  let d1b = v(x{$case}.xbit.d1b)[last]
+  let d2 = v(x{$case}.xbit.d2)[last]
+  let d2b = v(x{$case}.xbit.d2b)[last]
+  echo "encoding.ml_{$case} = $&ml"
+  echo "encoding.sl_{$case} = $&sl"
+  echo "encoding.slb_{$case} = $&slb"
+  echo "encoding.d1_{$case} = $&d1"
+  echo "encoding.d1b_{$case} = $&d1b"
+  echo "encoding.d2_{$case} = $&d2"
+  echo "encoding.d2b_{$case} = $&d2b"
 end
 .endc
