@@ -310,9 +310,95 @@ Not run
 * Hold SNM in retention mode (VGND raised by the footer) and its mismatch
   spread at ss_hot, which the footer sizing must cover.
 * Leakage of the chosen bit, and any bench with wiring or extraction.
-* The bit area, which depends on the layout. Every device is at or near the
-  kit's minimum width, so the area is set by the PCells' diffusion ends and
-  contacts rather than by the widths.
+* Any testbench on the drawn bit. Its area is given under "Well ties" below.
+  Every device is at or near the kit's minimum width, so the area is set by
+  the PCells' diffusion ends and contacts and by the nine Metal2 tracks
+  rather than by the widths.
+
+Probes for the second review
+----------------------------
+
+Two probes were run for the second review of the plan. Both come from
+``python3 sizing/run.py review`` (``build/sizing/review.txt``), which takes
+about 80 s on two cores and is not part of ``make -C sizing``, because it
+would take the whole study past four minutes. It can be run alone with
+``make -C sizing review``.
+
+Retention hold SNM
+~~~~~~~~~~~~~~~~~~
+
+The footer is not built yet, so VGND cannot come from its settled operating
+point. Instead, the pull-down sources of one storage half are tied to a fixed
+VGND source, with the NMOS bodies at VSS, both bit lines at VDD and the word
+line low. The figure is the smaller lobe of the hold butterfly
+(``snm_ret.spice``), stepped in 20 mV steps of VGND. The sweep of the turned
+axes is scaled to VDD - VGND. With the sweep of ``snm.spice`` the curves part
+at the sweep ends once VGND is raised, which would read as a lobe of about
+VGND. At VGND = 0 the probe gives the hold SNM of the cell table. The table
+gives the hold SNM in mV at each VGND.
+
+=========  ========  ========  ========  ========  ========  ============
+Corner     0 V       0.3 V     0.5 V     0.6 V     0.7 V     VGND at
+                                                             60 mV (V)
+=========  ========  ========  ========  ========  ========  ============
+ss_cold    492.1     354.5     252.8     200.0     144.8     above 0.84
+sf_cold    459.3     317.1     207.1     151.8     96.2      0.765
+ss_hot     448.2     333.3     233.2     180.6     126.8     0.821
+fs_hot     408.8     318.7     235.8     189.7     142.1     0.868
+=========  ========  ========  ========  ========  ========  ============
+
+The last column is interpolated between the 20 mV steps. Close to collapse
+the low output falls below VGND (gate and junction currents outweigh the
+pull-down, whose body is reverse biased by VGND), so the two curves no
+longer meet at the sweep ends and the lobe cannot be read. The runner drops
+every step from the first one whose curve ends are more than 5 mV apart. At
+ss_cold that happens above 0.84 V, where the SNM is still 86 mV, so the
+60 mV crossing lies beyond what this bench can read.
+
+Mismatch uses 20 copies of the half in one run at VGND = 0.6 V, seeded 11.
+
+=========  ========  ========  ========  ========  ========
+Corner     Nominal   Min       Mean      Sigma     Max
+           (mV)      (mV)      (mV)      (mV)      (mV)
+=========  ========  ========  ========  ========  ========
+ss_cold    200.0     180.3     192.1     7.9       205.9
+sf_cold    151.8     130.9     144.8     10.2      169.5
+=========  ========  ========  ========  ========  ========
+
+The probe shows that the 60 mV hold SNM holds at every probed corner up to
+VGND = 0.7 V nominally and at 0.6 V in every mismatch sample (worst 130.9 mV
+at sf_cold), and that it is first lost nominally at VGND = 0.765 V at
+sf_cold. The level that the diode footer settles at, and the other halves of
+a segment, are outside this probe.
+
+Search delay under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench is ``segment6.spice`` as in the compare-width study, at 0.15 um,
+with the window shortened to 0.8 ns, because every miss lands within 0.3 ns.
+The segment has no keeper and no footer (VGND is a 0 V source). Each sample
+is one run per key sense, seeded 12 to 31, and the figure of a sample is the
+worse of its two key senses. Both runs of a sample draw the same deviations,
+since the two decks differ only in source levels. We checked this on the
+``delvto`` of two devices.
+
+=========  =========  =========  =========  =========  =========
+Corner     Nominal    Min        Mean       Sigma      Max
+           (ns)       (ns)       (ns)       (ns)       (ns)
+=========  =========  =========  =========  =========  =========
+ss_cold    0.218      0.209      0.228      0.013      0.251
+sf_cold    0.166      0.158      0.173      0.009      0.189
+=========  =========  =========  =========  =========  =========
+
+The ``lost_states`` count was 0 in all 42 runs per corner. The mean sits 5%
+(ss_cold) and 4% (sf_cold) above the nominal because each sample takes the
+worse key sense. A keeper will slow the miss and wiring will add load, so
+these figures are a lower bound for the laid-out segment.
+
+The probe shows that mismatch stretches the one-bit-miss delay of the
+keeperless schematic segment by at most 15% over the nominal (0.251 ns at
+ss_cold), well below the 1.5 ns of the search-delay row, which also
+carries the search-line wire.
 
 Well ties
 ---------
