@@ -22,11 +22,11 @@ signoff: gds schematic
 	signoff run signoff/tincup_cells.toml
 
 sizing: check-env
-	$(MAKE) -C sizing
+	$(MAKE) -C sizing all review
 
 test: gds schematic
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -C sizing
+	$(MAKE) -C sizing all review
 	signoff run signoff/tincup_cells.toml
 
 clean:

@@ -121,8 +121,11 @@ Second review
        VGND is highest at the cold corners.
      - Not built yet. A project row for 40 samples at ss_cold and sf_cold
        comes with the footer.
-     - ``python3 sizing/run.py review`` probes the hold SNM at a fixed VGND
-       (the sizing notes, probes for the second review).
+     - ``python3 sizing/run.py review`` (run by ``make test``) holds VGND
+       fixed on one storage half. The nominal SNM stays above 60 mV up to
+       0.7 V of VGND at ss_cold, sf_cold, ss_hot and fs_hot, and 20 samples
+       at 0.6 V gave at least 131 mV at sf_cold. VGND from the footer is not
+       simulated yet.
    * - R2.2
      - WSEL, WD and WM have no setup or hold around WE, so ending a write
        can corrupt another word.
@@ -139,8 +142,9 @@ Second review
      - Search delay and false misses are never simulated with mismatch.
      - Not built yet. Segment rows with mismatch samples come with the
        segments, and the datasheet's guard band is derived from the spread.
-     - ``python3 sizing/run.py review`` probes the delay spread on the
-       schematic segment (the sizing notes, probes for the second review).
+     - ``python3 sizing/run.py review`` (run by ``make test``) gives 20
+       samples of the schematic segment without a keeper. The slowest came
+       15% over nominal, 0.251 ns at ss_cold and 0.189 ns at sf_cold.
    * - R2.5
      - No check writes words 1 to 14 through the ports or reads their MATCH
        as a miss.
