@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work (DR1 to DR12), and a second
-reading of the plan and the specification raised five more cases (R2.1 to
-R2.5). Each row names the test or run that covers the finding now, or the
+The design review of the plan found DR1 to DR12 before any design work, and
+a second reading of the plan and the specification raised five more cases
+(R2.1 to R2.5). Each row names the test or run that covers the finding now, or the
 part that will carry it where that part is not built yet. Every open item
 also stands in ``signoff/pending``.
 
