@@ -73,7 +73,8 @@ with ML starting at 0 V so that the 1 ns precharge is exercised. PREB rises at
 * Bits 1 to 4 store 1, 0, 1, 0 and match their keys, so each has its data
   device on and its middle node on ML. Bit 5 stores X.
 * The delay runs from the rising search line of bit 0 at 50% to MISS at 50%.
-  A miss that does not happen prints the 2.0 ns window.
+  A miss that does not happen prints the 2.0 ns window, and the runner
+  then fails the study.
 * Every segment and charge run also counts the storage nodes that moved more
   than 10% of the supply from their ``.ic`` level (``lost_states``). The
   count was 0 in every run.

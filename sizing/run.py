@@ -56,8 +56,62 @@ SEARCH_MISMATCH = {"corners": ["ss_cold", "sf_cold"], "seeds": range(12, 12 + SA
                    "tstop": "2.0n"}
 SNM_LIMIT = 60.0
 END_GAP_MV = 5.0  # butterfly ends apart by more than this cannot be read
+TIMEOUT = 600  # s per ngspice run
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
+# OUTPUT PARSING
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]+)\s*=\s*(\S*)\s*$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FIGURE_LIKE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]*\s*=|(segment|cap|snm|write|retention)\.)")
+NOT_FINITE = {"nan", "inf", "infinity"}
+SAMPLE = re.compile(r"\.s\d+$")
+ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def parse(log):
+    figures = {}
+    for line in log.splitlines():
+        if ERROR.search(line):
+            raise MeasurementError(f"ngspice reported {line.strip()!r}")
+        if not FIGURE_LIKE.match(line):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise MeasurementError(f"cannot read the figure line {line.strip()!r}")
+        name, text = match.groups()
+        if text.lower().lstrip("+-") in NOT_FINITE:
+            raise MeasurementError(f"{name} is not finite ({text})")
+        if not NUMBER.fullmatch(text):
+            raise MeasurementError(f"cannot read {text!r} as a number in {line.strip()!r}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite ({text})")
+        if name in figures:
+            raise MeasurementError(f"{name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def simulate(folder, top, timeout=TIMEOUT):
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log = folder / "ngspice.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", str(top)], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        partial = [text.decode(errors="replace") if isinstance(text, bytes) else text or ""
+                   for text in (expired.stdout, expired.stderr)]
+        log.write_text("".join(partial))
+        raise MeasurementError(f"ngspice timed out after {timeout} s") from None
+    except OSError as error:
+        raise MeasurementError(f"cannot start ngspice ({error})") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exit {result.returncode}")
+    return result.stdout + result.stderr
 
 
 def um(value):
@@ -108,17 +162,21 @@ class Job:
 
     def run(self):
         folder, top = self.write()
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", top], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=600)
-        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                self.figures[match.group(1)] = float(match.group(2))
-        if result.returncode != 0 or not self.figures:
-            self.error = f"ngspice exit {result.returncode}, see {folder / 'ngspice.log'}"
+        try:
+            self.figures = parse(simulate(folder, top))
+            if not self.figures:
+                raise MeasurementError("no figure printed")
+            lost = {key: value for key, value in self.figures.items() if key.endswith("lost_states") and value != 0}
+            if lost:
+                raise MeasurementError(f"storage nodes left their rail: {lost}")
+        except MeasurementError as error:
+            self.error = f"{error}, see {folder / 'ngspice.log'}"
         return self
+
+    def get(self, key):
+        if key not in self.figures:
+            raise MeasurementError(f"{self.name} printed no {key}")
+        return self.figures[key]
 
 
 def run_all(jobs, workers):
@@ -127,7 +185,9 @@ def run_all(jobs, workers):
     failed = [job for job in done if job.error]
     for job in failed:
         print(f"{job.name}: {job.error}", file=sys.stderr)
-    return done, failed
+    if failed:
+        raise MeasurementError(f"{len(failed)} of {len(done)} runs failed")
+    return done
 
 
 def store_params(store):
@@ -156,7 +216,10 @@ def segment_jobs(widths, corners, tag="w", data_scale=1.0, search_scale=1.0):
     return jobs
 
 
-def write_results(name, rows):
+def write_results(name, rows, open_ended=()):
+    bad = [key for key, value in rows if not math.isfinite(value) and key not in open_ended]
+    if bad:
+        raise MeasurementError(f"{name}: {', '.join(bad)} not finite")
     BUILD.mkdir(parents=True, exist_ok=True)
     path = BUILD / f"{name}.txt"
     path.write_text("".join(f"{key} = {value:.4g}\n" for key, value in rows))
@@ -166,14 +229,18 @@ def write_results(name, rows):
 def figure(jobs, name, key):
     for job in jobs:
         if job.name == name:
-            return job.figures.get(key, math.nan)
-    return math.nan
+            return job.get(key)
+    raise MeasurementError(f"no run named {name}")
+
+
+def worse_key(jobs, stem, suffix="", key="segment.delay_ns"):
+    return max(figure(jobs, f"{stem}_key{sense}{suffix}", key) for sense in (0, 1))
 
 
 def study_segment(args):
     widths = args.width or WIDTHS
     corners = args.corner or SEGMENT_CORNERS
-    done, failed = run_all(segment_jobs(widths, corners), args.jobs)
+    done = run_all(segment_jobs(widths, corners), args.jobs)
     rows = []
     print(f"{'width':>6} {'corner':>8} {'delay ns':>9} {'C_ML fF':>8} {'C_ML X':>7} "
           f"{'C_SL fF':>8} {'E_ML fJ':>8} {'lost':>5}")
@@ -181,6 +248,7 @@ def study_segment(args):
         for corner in corners:
             stem = f"{width:.3f}_{corner}"
             delays = [figure(done, f"segment_w{stem}_key{k}", "segment.delay_ns") for k in (0, 1)]
+            delay = worse_key(done, f"segment_w{stem}")
             lost = sum(figure(done, f"segment_w{stem}_key{k}", "segment.lost_states") for k in (0, 1))
             lost += sum(figure(done, f"cap_{stem}_{s}", "cap.lost_states") for s in ("one", "x"))
             cml = figure(done, f"cap_{stem}_one", "cap.ml_ff_per_bit")
@@ -190,16 +258,15 @@ def study_segment(args):
             prefix = f"segment.w{width:.2f}.{corner}"
             rows += [(f"{prefix}.delay_pair_a_ns", delays[0]),
                      (f"{prefix}.delay_pair_b_ns", delays[1]),
-                     (f"{prefix}.delay_ns", max(delays)),
+                     (f"{prefix}.delay_ns", delay),
                      (f"{prefix}.cml_ff_per_bit", cml),
                      (f"{prefix}.cml_x_ff_per_bit", cmlx),
                      (f"{prefix}.csl_ff_per_bit", csl),
                      (f"{prefix}.eml_fj_per_bit", energy),
                      (f"{prefix}.lost_states", lost)]
-            print(f"{width:6.2f} {corner:>8} {max(delays):9.3f} {cml:8.3f} {cmlx:7.3f} "
+            print(f"{width:6.2f} {corner:>8} {delay:9.3f} {cml:8.3f} {cmlx:7.3f} "
                   f"{csl:8.3f} {energy:8.3f} {lost:5.0f}")
     write_results("segment", rows)
-    return not failed
 
 
 def study_halved(args):
@@ -213,7 +280,7 @@ def study_halved(args):
         for case, data_scale, search_scale in cases:
             jobs += segment_jobs([width], HALVED_CORNERS, tag=case, data_scale=data_scale,
                                  search_scale=search_scale)
-    done, failed = run_all(jobs, args.jobs)
+    done = run_all(jobs, args.jobs)
     rows = []
     print(f"{'width':>6} {'halved':>7} {'drawn':>5} {'case':>7} {'corner':>8} {'delay ns':>9} {'change %':>9}")
     for width in widths:
@@ -221,8 +288,7 @@ def study_halved(args):
         rows.append((f"halved.w{width:.2f}.drawable", float(drawable)))
         for corner in HALVED_CORNERS:
             def worst(tag):
-                return max(figure(done, f"segment_{tag}{width:.3f}_{corner}_key{k}",
-                                  "segment.delay_ns") for k in (0, 1))
+                return worse_key(done, f"segment_{tag}{width:.3f}_{corner}")
             clean = worst("clean")
             rows.append((f"halved.w{width:.2f}.{corner}.clean_delay_ns", clean))
             print(f"{width:6.2f} {'':>7} {'':>5} {'clean':>7} {corner:>8} {clean:9.3f}")
@@ -234,7 +300,6 @@ def study_halved(args):
                 print(f"{width:6.2f} {width / 2:7.3f} {'yes' if drawable else 'no':>5} "
                       f"{case:>7} {corner:>8} {delay:9.3f} {change:9.1f}")
     write_results("halved", rows)
-    return not failed
 
 
 def cell_jobs(prefix, store, corners):
@@ -266,10 +331,9 @@ def cell_table(done, prefix, corners, label):
 
 def study_cell(args):
     corners = args.corner or list(CORNERS)
-    done, failed = run_all(cell_jobs("cell", STORE, corners), args.jobs)
+    done = run_all(cell_jobs("cell", STORE, corners), args.jobs)
     rows = cell_table(done, "cell", corners, "chosen")
     write_results("cell", rows)
-    return not failed
 
 
 def study_storage(args):
@@ -277,13 +341,12 @@ def study_storage(args):
     jobs = []
     for name, store in STORE_CANDIDATES.items():
         jobs += cell_jobs(f"store_{name}", store, corners)
-    done, failed = run_all(jobs, args.jobs)
+    done = run_all(jobs, args.jobs)
     rows = []
     for name, store in STORE_CANDIDATES.items():
         print(f"candidate {name}: " + " ".join(f"{k}={v}" for k, v in store.items()))
         rows += cell_table(done, f"store_{name}", corners, name)
     write_results("storage", rows)
-    return not failed
 
 
 def study_mismatch(args):
@@ -295,42 +358,59 @@ def study_mismatch(args):
     trips = [Job(f"mc_writetrip_{corner}_s{sample}", "writetrip.spice", corner, params,
                  seed=SEED + sample)
              for corner in TRIP_MISMATCH for sample in range(1, SAMPLES + 1)]
-    done, failed = run_all(jobs + trips, args.jobs)
+    done = run_all(jobs + trips, args.jobs)
     for corner in TRIP_MISMATCH:
         merged = Job(f"mc_writetrip_{corner}", "writetrip.spice", corner, params)
         for job in done:
             if job.name.startswith(merged.name + "_s"):
                 sample = job.name.rsplit("_s", 1)[1]
-                merged.figures[f"write.trip_mv.s{sample}"] = job.figures.get("write.trip_mv", math.nan)
+                merged.figures[f"write.trip_mv.s{sample}"] = job.get("write.trip_mv")
         done = [job for job in done if job not in trips] + [merged]
     rows = [("mismatch.seed", SEED)]
     print(f"{'figure':>16} {'corner':>8} {'n':>3} {'mean':>8} {'sigma':>7} {'min':>8} {'max':>8}")
     for job in done:
-        names = sorted({re.sub(r"\.s\d+$", "", key) for key in job.figures})
+        names = sorted({SAMPLE.sub("", key) for key in job.figures if SAMPLE.search(key)})
+        if not names:
+            raise MeasurementError(f"{job.name} printed no samples")
         for name in names:
             samples = [v for k, v in job.figures.items() if re.fullmatch(re.escape(name) + r"\.s\d+", k)]
-            if not samples:
-                continue
-            stats = [("n", len(samples)), ("mean", statistics.mean(samples)),
-                     ("sigma", statistics.stdev(samples)), ("min", min(samples)),
-                     ("max", max(samples))]
+            stats = spread(samples, order=("n", "mean", "sigma", "min", "max"))
             rows += [(f"mismatch.{job.corner}.{name}.{key}", value) for key, value in stats]
             print(f"{name:>16} {job.corner:>8} {len(samples):3d} " +
                   " ".join(f"{value:8.3f}" for _, value in stats[1:]))
     write_results("mismatch", rows)
-    return not failed
 
 
-def spread(samples):
-    return [("n", len(samples)), ("min", min(samples)), ("mean", statistics.mean(samples)),
-            ("sigma", statistics.stdev(samples)), ("max", max(samples))]
+def spread(samples, order=("n", "min", "mean", "sigma", "max"), count=SAMPLES):
+    if len(samples) != count:
+        raise MeasurementError(f"{len(samples)} samples instead of {count}")
+    stats = {"n": len(samples), "min": min(samples), "mean": statistics.mean(samples),
+             "sigma": statistics.stdev(samples), "max": max(samples)}
+    return [(key, stats[key]) for key in order]
+
+
+def readable(grid, gaps):
+    if set(grid) != set(gaps):
+        raise MeasurementError("hold SNM and curve ends are printed at different levels")
+    kept = {}
+    for level in sorted(grid):
+        if gaps[level] > END_GAP_MV:
+            break
+        kept[level] = grid[level]
+    if not kept:
+        raise MeasurementError("the curve ends part at the lowest level")
+    return kept
 
 
 def retention_limit(grid):
     points = sorted(grid.items())
+    if points[0][1] < SNM_LIMIT:
+        raise MeasurementError(f"hold SNM is below {SNM_LIMIT:g} mV at the lowest level")
     for (low, low_snm), (high, high_snm) in zip(points, points[1:]):
         if high_snm < SNM_LIMIT <= low_snm:
             return low + (high - low) * (low_snm - SNM_LIMIT) / (low_snm - high_snm)
+    # NaN marks a crossing beyond the readable levels, which the notes give
+    # as "above" the readable top.
     return math.nan
 
 
@@ -360,7 +440,7 @@ def study_review(args):
                  {**store, "vgnd": vgnd}, seed=RETENTION_MISMATCH["seed"])
              for corner in RETENTION_MISMATCH["corners"]]
 
-    done, failed = run_all(jobs, args.jobs)
+    done = run_all(jobs, args.jobs)
     rows = [("review.snm_limit_mv", SNM_LIMIT)]
 
     print(f"{'corner':>8} " + " ".join(f"{f'{level:.1f} V':>7}" for level in RETENTION_LEVELS)
@@ -370,25 +450,21 @@ def study_review(args):
         def levels(name):
             return {int(key.rsplit(".v", 1)[1]) / 1e3: value
                     for key, value in job.figures.items() if key.startswith(f"retention.{name}.v")}
-        grid, gaps = levels("hold_mv"), levels("end_mv")
+        grid = readable(levels("hold_mv"), levels("end_mv"))
+        top = max(grid)
+        missing = [level for level in RETENTION_LEVELS if level not in grid]
+        if missing:
+            raise MeasurementError(f"{job.name} cannot read the lobe at VGND {missing} V")
 
-        # The lobe is read only up to the first level whose curve ends part.
-        top = math.nan
-        for level in sorted(grid):
-            if gaps.get(level, math.inf) > END_GAP_MV:
-                break
-            top = level
-        grid = {level: value for level, value in grid.items() if level <= top}
-
-        values = [grid.get(level, math.nan) for level in RETENTION_LEVELS]
+        values = [grid[level] for level in RETENTION_LEVELS]
         limit = retention_limit(grid)
         rows += [(f"review.retention.{corner}.hold_mv.v{1e3 * level:.0f}", value)
                  for level, value in zip(RETENTION_LEVELS, values)]
         rows += [(f"review.retention.{corner}.limit_vgnd_v", limit),
                  (f"review.retention.{corner}.readable_top_v", top),
-                 (f"review.retention.{corner}.readable_top_hold_mv", grid.get(top, math.nan))]
+                 (f"review.retention.{corner}.readable_top_hold_mv", grid[top])]
         print(f"{corner:>8} " + " ".join(f"{value:7.1f}" for value in values) +
-              f" {limit:8.3f}  readable to {top:.2f} V ({grid.get(top, math.nan):.1f} mV)")
+              f" {limit:8.3f}  readable to {top:.2f} V ({grid[top]:.1f} mV)")
 
     print(f"{'corner':>8} {'figure':>16} {'n':>3} {'min':>8} {'mean':>8} {'sigma':>7} {'max':>8}")
     rows += [("review.retention_mc.seed", RETENTION_MISMATCH["seed"]),
@@ -397,29 +473,26 @@ def study_review(args):
         job = next(job for job in done if job.name == f"review_retention_mc_{corner}")
         samples = [value for key, value in job.figures.items()
                    if key.startswith("retention.hold_mv.s")]
-        stats = spread(samples) if len(samples) > 1 else [("n", len(samples))]
+        stats = spread(samples)
         rows += [(f"review.retention_mc.{corner}.hold_mv.{key}", value) for key, value in stats]
-        rows += [(f"review.retention_mc.{corner}.end_mv_max",
-                  job.figures.get("retention.end_mv.max", math.nan))]
+        rows += [(f"review.retention_mc.{corner}.end_mv_max", job.get("retention.end_mv.max"))]
         print(f"{corner:>8} {'hold mV':>16} " + " ".join(f"{value:8.3f}" for _, value in stats))
 
     rows += [("review.search.window_ns", float(SEARCH_MISMATCH["tstop"].rstrip("n")) - 1.2)]
     for corner in SEARCH_MISMATCH["corners"]:
-        def delay(suffix):
-            return max(figure(done, f"review_search_{corner}_key{key}{suffix}", "segment.delay_ns")
-                       for key in (0, 1))
-        nominal = delay("")
-        samples = [delay(f"_s{seed}") for seed in SEARCH_MISMATCH["seeds"]]
-        lost = sum(job.figures.get("segment.lost_states", math.nan) for job in done
-                   if job.name.startswith(f"review_search_{corner}_"))
+        stem = f"review_search_{corner}"
+        nominal = worse_key(done, stem)
+        samples = [worse_key(done, stem, suffix=f"_s{seed}") for seed in SEARCH_MISMATCH["seeds"]]
+        lost = sum(job.get("segment.lost_states") for job in done
+                   if job.name.startswith(f"{stem}_"))
         rows += [(f"review.search.{corner}.nominal_delay_ns", nominal)]
         rows += [(f"review.search.{corner}.delay_ns.{key}", value) for key, value in spread(samples)]
         rows += [(f"review.search.{corner}.lost_states", lost)]
         print(f"{corner:>8} {'delay ns':>16} " +
               " ".join(f"{value:8.3f}" for _, value in spread(samples)) + f"  nominal {nominal:.3f}")
 
-    write_results("review", rows)
-    return not failed
+    write_results("review", rows, open_ended={f"review.retention.{corner}.limit_vgnd_v"
+                                              for corner in RETENTION_CORNERS})
 
 
 STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
@@ -430,20 +503,27 @@ STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
 DEFAULT_STUDIES = ["segment", "halved", "cell", "storage", "mismatch"]
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("study", choices=[*STUDIES, "all"])
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
     parser.add_argument("--width", action="append", type=float)
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2, 3, 4])
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
     studies = DEFAULT_STUDIES if args.study == "all" else [args.study]
-    passed = True
+    failed = []
     for study in studies:
-        passed = STUDIES[study](args) and passed
-    sys.exit(0 if passed else 1)
+        # Remove the old figures first, so a failed study leaves none behind.
+        (BUILD / f"{study}.txt").unlink(missing_ok=True)
+        try:
+            STUDIES[study](args)
+        except MeasurementError as error:
+            print(f"sizing {study}: {error}", file=sys.stderr)
+            failed.append(study)
+    if failed:
+        sys.exit(f"sizing failed in {', '.join(failed)}")
 
 
 if __name__ == "__main__":
