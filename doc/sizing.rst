@@ -321,9 +321,9 @@ Probes for the second review
 
 Two probes were run for the second review of the plan. Both come from
 ``python3 sizing/run.py review`` (``build/sizing/review.txt``), which takes
-about 80 s on two cores and is not part of ``make -C sizing``, because it
-would take the whole study past four minutes. It can be run alone with
-``make -C sizing review``.
+about 80 s on two cores. It is kept out of the default target of
+``make -C sizing`` and runs alone with ``make -C sizing review``. The
+project's ``make test`` runs both targets.
 
 Retention hold SNM
 ~~~~~~~~~~~~~~~~~~
