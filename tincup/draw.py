@@ -37,9 +37,7 @@ class Device:
     length: int
     gates: list
     contacts: list
-    centre: int
     poly: tuple  # bottom and top of the gate poly
-    active: tuple  # bottom and top of the diffusion, pads included
 
     @property
     def gate(self):
@@ -72,10 +70,6 @@ class Canvas:
     def vertical(self, layer, x, y0, y1, width=None):
         width = width or self.wire_width(layer)
         return self.box(layer, x - width / 2, y0, x + width / 2, y1)
-
-    def horizontal(self, layer, y, x0, x1, width=None):
-        width = width or self.wire_width(layer)
-        return self.box(layer, x0, y - width / 2, x1, y + width / 2)
 
     @staticmethod
     def wire_width(layer):
@@ -119,8 +113,7 @@ class Canvas:
         self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(x, y)))
         poly = variant.bbox_per_layer(self.layer("GatPoly"))
         contacts = sorted({shape.bbox().center().x + x for shape in variant.shapes(self.layer("Cont")).each()})
-        return Device(kind, width, length, [g + x for g in gates], contacts, centre,
-                      (poly.bottom + y, poly.top + y), (y, y + pads))
+        return Device(kind, width, length, [g + x for g in gates], contacts, (poly.bottom + y, poly.top + y))
 
     # CONTACTS AND VIAS
     def poly_contact(self, x, y, pad_left=None, pad_right=None):
