@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)")
+VDD = 1.2
 MARGIN_MV = 20.0
 
 
@@ -27,7 +28,7 @@ def simulate(folder, deck, **extra):
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     params = {**study.compare_params(study.COMPARE_WIDTH, study.COMPARE_WIDTH),
               **study.store_params(study.STORE), **extra}
-    lines = ["write cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]
+    lines = ["write cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += [f".include {ROOT / 'sizing' / 'cells.spice'}", f".include {deck}", ".end"]
     (folder / "top.cir").write_text("\n".join(lines) + "\n")
@@ -65,11 +66,11 @@ def test_first_crossing_of_a_known_ramp():
 def test_write_trip_agrees_with_a_long_write_pulse(tmp_path):
     study = simulate(tmp_path / "study", ROOT / "sizing" / "writetrip.spice")
     trip = study["write.trip_mv"]
-    assert 0 < trip < 1200, study
+    assert 0 < trip < 1e3 * VDD, study
 
     check = simulate(tmp_path / "check", CASES / "write_trip_check.spice",
                      trip=f"{trip:.3f}m", margin=f"{MARGIN_MV:.0f}m")
-    low, high = 0.1 * 1.2, 0.9 * 1.2
+    low, high = 0.1 * VDD, 0.9 * VDD
     states = {name: check[name] for name in ("zero_below", "zero_above", "one_below", "one_above")}
 
     # Below the trip level both directions flip, above it neither does.
@@ -89,7 +90,7 @@ def test_write_time_agrees_with_the_waveforms(tmp_path):
     waves = dict(zip(names, columns))
     times = waves["time"]
 
-    word_line = first_crossing(times, waves["v(wl)"], 0.6, rising=True)
+    word_line = first_crossing(times, waves["v(wl)"], VDD / 2, rising=True)
     differences = {pair: [a - b for a, b in zip(waves[f"v(x1.{pair})"], waves[f"v(x1.{pair}b)"])]
                    for pair in ("d1", "d2")}
     zero = first_crossing(times, differences["d1"], 0.0) - word_line
