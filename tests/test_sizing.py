@@ -178,24 +178,17 @@ def test_parse_refuses(log, message):
         sizing.parse(log)
 
 
-def test_missing_figure_fails_the_study(fake_ngspice, capsys):
+@pytest.mark.parametrize("log, message", [
+    ("snm.hold_mv = 488.1\n", "cell_snm_tt printed no snm.read_mv"),
+    ("snm.hold_mv = 488.1\nsnm.read_mv = 2O9.4\n", "cell_snm_tt: cannot read '2O9.4'"),
+], ids=["missing", "garbled"])
+def test_bad_figure_fails_the_study(fake_ngspice, capsys, log, message):
     fake_ngspice.update(CELL_LOGS)
-    fake_ngspice["cell_snm_tt"] = "snm.hold_mv = 488.1\n"
+    fake_ngspice["cell_snm_tt"] = log
     with pytest.raises(SystemExit) as stop:
         sizing.main(["cell", "--corner", "tt", "--jobs", "1"])
     assert stop.value.code not in (0, None)
-    assert "cell_snm_tt printed no snm.read_mv" in capsys.readouterr().err
-    assert not (sizing.BUILD / "cell.txt").exists()
-
-
-def test_garbled_line_fails_the_study(fake_ngspice, capsys):
-    fake_ngspice.update(CELL_LOGS)
-    fake_ngspice["cell_snm_tt"] = "snm.hold_mv = 488.1\nsnm.read_mv = 2O9.4\n"
-    with pytest.raises(SystemExit) as stop:
-        sizing.main(["cell", "--corner", "tt", "--jobs", "1"])
-    assert stop.value.code not in (0, None)
-    error = capsys.readouterr().err
-    assert "cell_snm_tt: cannot read '2O9.4'" in error
+    assert message in capsys.readouterr().err
     assert not (sizing.BUILD / "cell.txt").exists()
 
 

@@ -1,38 +1,8 @@
-import importlib.util
 import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
-
-
-def sizing():
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def simulate(folder, deck):
-    """The study's own deck or a test deck, at tt with the study's storage sizes."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    sizes = sizing().STORE
-    lines = ["snm cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", ".param vdd=1.2"]
-    lines += [f".param {key}={value:.3f}u" for key, value in sizes.items()]
-    lines += [f".include {ROOT / 'sizing' / 'cells.spice'}", f".include {deck}", ".end"]
-    (folder / "top.cir").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"(?im)^\s*error", log), log[-2000:]
-    return {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
+from study import ROOT, simulate
 
 
 def square_side(inputs, outputs):

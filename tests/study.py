@@ -1,0 +1,40 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)")
+VDD = 1.2
+
+
+def sizing():
+    """The sizing study's runner, loaded as a module."""
+    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "sizing" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def simulate(folder, deck, **extra):
+    """Run a deck at tt with the study's chosen sizes and return its printed figures."""
+    study = sizing()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    params = {**study.compare_params(study.COMPARE_WIDTH, study.COMPARE_WIDTH),
+              **study.store_params(study.STORE), **extra}
+    lines = ["study cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += [f".include {ROOT / 'sizing' / 'cells.spice'}", f".include {deck}", ".end"]
+    (folder / "top.cir").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    # ngspice exits 0 after an error inside .control, so the log is searched too
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*error", log), log[-2000:]
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
