@@ -22,11 +22,11 @@ signoff: gds schematic
 	signoff run signoff/tincup_cells.toml
 
 sizing: check-env
-	$(MAKE) -C sizing all review
+	$(MAKE) -C sizing
 
 test: gds schematic
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -C sizing all review
+	$(MAKE) sizing
 	signoff run signoff/tincup_cells.toml
 
 clean:

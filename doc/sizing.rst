@@ -31,11 +31,11 @@ storage pull-up PMOS        4          0.15        0.13
   the write margin with 0.13 um is already more than 200 mV at sf_cold.
 
 The whole study runs with ``make -C sizing`` from the project root, with
-``PDK_ROOT`` set. It took 2 min 40 s to 2 min 51 s on two cores
+``PDK_ROOT`` set, and ``make test`` runs it. It took 3 min 24 s on two cores
 (``taskset -c 0,1 make -C sizing``) and writes its figures as
 ``name = number`` lines to ``build/sizing/*.txt``. Each study can also be run
 alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
-``segment``, ``halved``, ``cell``, ``storage`` or ``mismatch``. The runner
+``segment``, ``halved``, ``cell``, ``storage``, ``mismatch`` or ``review``. The runner
 keeps at most two ngspice processes by default (``--jobs``, up to 4), each
 single-threaded, and every run folder under ``build/sizing/runs`` carries its
 own copy of the kit's ``.spiceinit``.
@@ -320,10 +320,10 @@ Probes for the second review
 ----------------------------
 
 Two probes were run for the second review of the plan. Both come from
-``python3 sizing/run.py review`` (``build/sizing/review.txt``), which takes
-about 80 s on two cores. It is kept out of the default target of
-``make -C sizing`` and runs alone with ``make -C sizing review``. The
-project's ``make test`` runs both targets.
+``python3 sizing/run.py review`` (``build/sizing/review.txt``), which is
+part of ``make -C sizing`` and runs alone with ``make -C sizing review``. It
+took about 80 s on two cores. A mismatch sample whose butterfly ends part by
+more than 5 mV fails the study, because its lobe cannot be read.
 
 Retention hold SNM
 ~~~~~~~~~~~~~~~~~~

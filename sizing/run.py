@@ -475,7 +475,10 @@ def study_review(args):
                    if key.startswith("retention.hold_mv.s")]
         stats = spread(samples)
         rows += [(f"review.retention_mc.{corner}.hold_mv.{key}", value) for key, value in stats]
-        rows += [(f"review.retention_mc.{corner}.end_mv_max", job.get("retention.end_mv.max"))]
+        ends = job.get("retention.end_mv.max")
+        if ends > END_GAP_MV:
+            raise MeasurementError(f"{job.name}: the curve ends part by {ends:.1f} mV, so a lobe cannot be read")
+        rows += [(f"review.retention_mc.{corner}.end_mv_max", ends)]
         print(f"{corner:>8} {'hold mV':>16} " + " ".join(f"{value:8.3f}" for _, value in stats))
 
     rows += [("review.search.window_ns", float(SEARCH_MISMATCH["tstop"].rstrip("n")) - 1.2)]
@@ -498,9 +501,6 @@ def study_review(args):
 STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
            "storage": study_storage, "mismatch": study_mismatch,
            "review": study_review}
-# The review probes add about 80 s on two cores, which would take the whole
-# study past four minutes, so they run only when named.
-DEFAULT_STUDIES = ["segment", "halved", "cell", "storage", "mismatch"]
 
 
 def main(argv=None):
@@ -512,7 +512,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
-    studies = DEFAULT_STUDIES if args.study == "all" else [args.study]
+    studies = list(STUDIES) if args.study == "all" else [args.study]
     failed = []
     for study in studies:
         # Remove the old figures first, so a failed study leaves none behind.
