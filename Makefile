@@ -1,11 +1,16 @@
 CELLS := tincup_store tincup_compare tincup_bit tincup_tap
 SCHEMATICS := tincup_store tincup_compare tincup_bit
 PYTHON ?= python3
+PYTHON312 ?= env PYENV_VERSION=3.12.1 python3.12
+JOBS ?= 2
+PEX_HALO ?=
+KPEX_VENV := build/kpex-venv
+KPEX := $(KPEX_VENV)/bin/kpex
 
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic signoff sizing test check-env clean
+.PHONY: all gds schematic pex signoff sizing test check-env clean
 
 all: signoff
 
@@ -18,13 +23,23 @@ gds: check-env
 schematic: check-env
 	bash scripts/netlist.sh $(SCHEMATICS)
 
-signoff: gds schematic
+# KLayout-PEX needs Python 3.12, so it lives in an environment of its own.
+$(KPEX): scripts/kpex-requirements.txt
+	rm -rf $(KPEX_VENV)
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install -q --disable-pip-version-check -r scripts/kpex-requirements.txt
+	touch $@
+
+pex: gds schematic $(KPEX)
+	$(PYTHON) scripts/pex.py --jobs $(JOBS) --kpex $(KPEX) $(if $(PEX_HALO),--halo $(PEX_HALO))
+
+signoff: pex
 	signoff run signoff/tincup_cells.toml
 
 sizing: check-env
 	$(MAKE) -C sizing
 
-test: gds schematic
+test: pex
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sizing
 	signoff run signoff/tincup_cells.toml

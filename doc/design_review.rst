@@ -3,7 +3,8 @@ Design review findings
 
 The design review of the plan found DR1 to DR12 before any design work, and
 a second reading of the plan and the specification raised five more cases
-(R2.1 to R2.5). Each row names the test or run that covers the finding now, or the
+(R2.1 to R2.5). The findings on extraction (DR20 and DR21) have a table of
+their own. Each row names the test or run that covers the finding now, or the
 part that will carry it where that part is not built yet. Every open item
 also stands in ``signoff/pending``.
 
@@ -68,8 +69,14 @@ First review
        nets void their runs.
      - Nets renamed through the LVS cross-reference, with a test of every
        probed node.
-     - The segments. The central cells are signed off on the command's own
-       Magic extraction (``signoff run signoff/tincup_cells.toml``, pex).
+     - ``make pex`` renames every net of each cell's KLayout-PEX netlist
+       through the LVS cross-reference and stops on a net with no partner.
+       ``tests/test_pex.py`` checks the renaming on a known netlist, fails
+       unmatched and doubly mapped nets and a missing or garbled
+       cross-reference, checks that every inner net that a sizing deck
+       probes on a bit exists in ``build/pex/tincup_bit.spice``, and that a
+       net left with its layout name fails that check. The segments and the
+       block use the same step when they are built.
    * - DR8
      - medium
      - A key that changes at the precharge edge glitches a search line.
@@ -151,3 +158,35 @@ Second review
      - Not built yet. A run of the block's schematic that writes a different
        value to each word comes with the block.
      - The block (``signoff/pending``).
+
+Extraction
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR20
+     - high
+     - The installed Magic counts sidewall coupling twice, so SL to VGND
+       reads 1.34 fF where KLayout-PEX gives 0.69 fF.
+     - Every listed cell is signed off on its KLayout-PEX extraction, held
+       to at least half of Magic's capacitance.
+     - ``signoff run signoff/tincup_cells.toml`` passes lvs and pex on
+       ``build/pex`` for tincup_store, tincup_compare and tincup_bit. The
+       hand calculation in ``doc/extraction.rst`` gives 0.49 to 0.57 fF, and
+       ``tests/test_pex.py`` holds the extracted SL to VGND coupling between
+       0.8 times the lower and 1.5 times the upper hand figure.
+   * - DR21
+     - high
+     - A flat KLayout-PEX run of the 192-bit array did not finish in
+       30 minutes.
+     - A shorter halo, or each cell extracted in its array context and
+       assembled, chosen with measured time, memory and capacitance.
+     - The segments (``tincup:pex:block_extraction`` in
+       ``signoff/pending``). ``make pex`` takes the halo as ``PEX_HALO``.

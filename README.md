@@ -8,10 +8,12 @@ The generators are Python scripts on klayout.db that run under `klayout -zz`. Sc
 
 Two commands, from the project's root:
 
-    make          # builds every layout and netlist, then runs sign-off
+    make          # builds every layout, netlist and extraction, then runs sign-off
     make test     # builds them, runs the tests, the sizing study and sign-off
 
 `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest and the klayout module from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
+
+KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` creates a virtual environment for it in `build/kpex-venv` from the pinned list in `scripts/kpex-requirements.txt`. It takes `python3.12` from pyenv's 3.12.1 (set `PYTHON312` to use another).
 
 ## What it needs
 
@@ -20,7 +22,8 @@ Two commands, from the project's root:
 | KLayout 0.30 | the generators (`klayout -zz`), with the kit's SG13_dev PCells |
 | xschem | schematics, netlisted with `scripts/netlist.sh` |
 | ngspice 45 | the sizing study (`make sizing`) |
-| Magic and Netgen | extraction and LVS inside `signoff` |
+| KLayout-PEX 0.6.12 | the extraction that every cell is signed off on (`make pex`), in its own Python 3.12 environment |
+| Magic and Netgen | LVS inside `signoff`, and the capacitance floor that it holds the KLayout extraction to |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, testbenches at the corners, mismatch, faults and goals |
 | Python 3.11 with pytest and klayout | the tests |
 
@@ -34,11 +37,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `tincup/cells/` | one generator for each cell, and the tiler of the bit |
 | `xschem/` | schematics and symbols |
 | `sizing/` | the sizing study's decks and runner |
+| `scripts/` | the layout build, xschem netlisting, the extraction flow (`pex.py`) and the capacitance table |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the sizing notes and the design review's findings with the test or run that covers each |
+| `doc/` | the sizing, layout and extraction notes, and the design review's findings with the test or run that covers each |
 | `tests/` | pytest cases |
 
-Built files go to `build/` and are never committed: `build/gds`, `build/schematic`, `build/sizing` and `build/signoff`.
+Built files go to `build/` and are never committed: `build/gds`, `build/schematic`, `build/pex`, `build/sizing` and `build/signoff`.
+
+## Extraction
+
+Every listed cell is signed off on its KLayout-PEX 2.5D extraction, not on the sign-off command's Magic extraction, because the installed Magic counts sidewall coupling twice (doc/extraction.rst). `make pex` runs the kit's KLayout LVS on each cell, then KLayout-PEX, then renames every net to the schematic's flattened name (`xcompare_NA`) through the LVS cross-reference, and writes `build/pex/CELL.spice`. The configuration hands that netlist to the command as `extracted`. `JOBS` sets how many cells run at once and `PEX_HALO` the sidewall halo in um.
 
 ## Cells
 
