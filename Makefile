@@ -1,5 +1,5 @@
-CELLS := tincup_store tincup_compare tincup_bit tincup_tap
-SCHEMATICS := tincup_store tincup_compare tincup_bit
+CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile
+SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile
 PYTHON ?= python3
 PYTHON312 ?= env PYENV_VERSION=3.12.1 python3.12
 JOBS ?= 2
@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic pex signoff sizing test check-env clean
+.PHONY: all gds schematic pex captable signoff sizing test check-env clean
 
 all: signoff
 
@@ -32,6 +32,12 @@ $(KPEX): scripts/kpex-requirements.txt
 
 pex: gds schematic $(KPEX)
 	$(PYTHON) scripts/pex.py --jobs $(JOBS) --kpex $(KPEX) $(if $(PEX_HALO),--halo $(PEX_HALO))
+
+# Magic's extraction of the bit, from a copy of the configuration without its extracted netlists
+captable: pex
+	grep -v '^extracted' signoff/tincup_cells.toml | sed '/^# FAULTS/,$$d' > build/magic_reference.toml
+	signoff extract build/magic_reference.toml tincup_bit
+	$(PYTHON) scripts/captable.py build/pex/tincup_bit.spice build/extracted/tincup_bit.spice --largest 10
 
 signoff: pex
 	signoff run signoff/tincup_cells.toml

@@ -3,8 +3,8 @@ Design review findings
 
 The design review of the plan found DR1 to DR12 before any design work, and
 a second reading of the plan and the specification raised five more cases
-(R2.1 to R2.5). The findings on extraction (DR20 and DR21) have a table of
-their own. Each row names the test or run that covers the finding now, or the
+(R2.1 to R2.5). The findings on the first drawn bit and on the revised
+energy plan (DR13 to DR21) came after the first extraction. Each row names the test or run that covers the finding now, or the
 part that will carry it where that part is not built yet. Every open item
 also stands in ``signoff/pending``.
 
@@ -36,8 +36,9 @@ First review
        before the block is laid out.
      - The sizing study gives the ML term of the chosen 0.15 um compare
        stack, 0.81 fJ per bit at tt before wiring (``python3 sizing/run.py
-       segment``, run by ``make test``). The full table comes with the
-       periphery.
+       segment``, run by ``make test``). On the extracted tile, ML and SL
+       come to 5.27 fJ per bit at tt (``python3 sizing/run.py column``).
+       The full table comes with the periphery.
    * - DR3
      - high
      - The narrow-width effect hides a halved compare width, and 0.075 um
@@ -86,7 +87,9 @@ First review
      - medium
      - A one-cycle energy window leaves out the match-line recharge.
      - Two cycles, the second integrated, and a term-by-term cross-check.
-     - The block's energy testbench.
+     - The block's energy testbench. The column study (``python3
+       sizing/run.py column``) already integrates the second of two missing
+       cycles and fails unless the one-cycle window fails its cross-check.
    * - DR10
      - medium
      - Cells with no device, and tapless primitives, fail LVS alone.
@@ -158,6 +161,83 @@ Second review
      - Not built yet. A run of the block's schematic that writes a different
        value to each word comes with the block.
      - The block (``signoff/pending``).
+
+Drawn bit and energy plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR13
+     - high
+     - VGND ran on Metal2 from the bit's lower to its upper edge, so every
+       word of a column shared one virtual ground.
+     - VGND on Metal3 per word, on a Metal2 stub that stops inside the bit.
+     - ``tests/test_layout.py`` builds the two-word tile and fails if its
+       VGND0 and VGND1 are one net. The fault ``vgnd_across_words`` of
+       ``signoff/tincup_cells.toml`` restores the full-height stub in a copy
+       and must fail that test. ``signoff run`` passes lvs on tincup_tile,
+       whose schematic has two VGND nets.
+   * - DR14
+     - high
+     - Extracted wire loads put ML and SL at 5.9 fJ per bit by KLayout-PEX
+       before any periphery.
+     - Re-track the column for its search-line and match-line loads and
+       size the periphery on the extracted column.
+     - The search lines moved to Metal4 and the match line lost its Metal1
+       run (doc/layout.rst). ``python3 sizing/run.py column`` (run by
+       ``make test``) gives 5.27 fJ per bit of ML and SL on the extracted
+       tile at tt, against the 4.0 fJ aim, and 0.472 ns at ss_cold against
+       the 0.40 ns aim. Both aims are missed, and doc/sizing.rst names the
+       levers that close them. The periphery issue sizes on this tile.
+   * - DR15
+     - high
+     - A leakage bench that holds ML at vdd counts a missing stack's
+       on-current as leakage.
+     - ML at 0 V where the key misses the stored value.
+     - The leakage study (``tincup:study:leakage`` in
+       ``signoff/pending``).
+   * - DR16
+     - high
+     - An alpha C V^2 cross-check that reads wire capacitors only misses the
+       device capacitance on the line.
+     - C_ML and C_SL add every device with a terminal on the line.
+     - ``python3 sizing/run.py column`` takes the device part from a charge
+       run on the tile with its capacitors removed, and the study fails
+       unless the ML, SL and total terms agree within 20%.
+       ``tests/test_column.py`` holds the method to known capacitors.
+   * - DR17
+     - high
+     - Ideal PREB and EVAL sources get half of C V^2 back and drop their
+       own terms.
+     - Every ideal input is charged VDD times the charge it delivers while
+       rising.
+     - The column study charges PREB and the search lines that way, and
+       ``tests/test_column.py`` reads C V^2 per cycle from a known
+       capacitor on each. EVAL comes with the search-line driver.
+   * - DR18
+     - medium
+     - A key whose neighbouring search lines rise together hides search-line
+       energy.
+     - The energy figure is the worst over at least two keys, one with no
+       two coupled lines rising together.
+     - The column study runs four keys. 111111, which raises no two coupled
+       lines together, is the worst at 5.87 fJ per bit.
+   * - DR19
+     - medium
+     - The storage-node kick was measured without the VGND bounce under it.
+     - Kick measured with a footer switch and all six bits missing at
+       ff_cold, sf_cold and fs_hot, above VSS and above VGND.
+     - The column study, with a 2/0.13 um switch as the footer's sketch.
+       The largest peak is 78.8 mV above VSS at ff_cold, of which at most
+       8.3 mV is above VGND. The footer issue repeats it with the drawn
+       footer.
 
 Extraction
 ----------

@@ -9,29 +9,85 @@ one width). A wider access device has its gate 40 nm from its contact's
 diffusion, too close to a wider pull-down's diffusion for rule Gat.d, so the
 store generator then gives the two devices contacts of their own.
 
-Metal1 is used inside the cells. Metal2 runs vertically on nine tracks, and
-Metal3 carries the word lines and the match line across the column.
+Metal1 is used inside the cells. Metal2 runs vertically and carries the bit
+lines, the storage-node jumpers and VGND inside the bit. Metal3 runs
+horizontally and carries the word lines, the match line and VGND across the
+word. The search lines run vertically on Metal4.
 
-=======  ===========  ====================================================
-Track    Offset (um)  Net
-=======  ===========  ====================================================
-BL1      -1.89        bit line of half 1
-BL2B     -1.43        complement bit line of half 2
-D1       -0.97        half 1's storage node down to the compare stack
-SLB      -0.46        complement search line
-VGND      0           segment virtual ground
-SL       +0.46        search line
-D2       +0.97        half 2's storage node up to the compare stack
-BL1B     +1.43        complement bit line of half 1
-BL2      +1.89        bit line of half 2
-=======  ===========  ====================================================
+=======  ===========  ========  ============================================
+Track    Offset (um)  Layer     Net
+=======  ===========  ========  ============================================
+BL1      -1.89        Metal2    bit line of half 1
+BL2B     -1.43        Metal2    complement bit line of half 2
+SLB      -1.20        Metal4    complement search line
+D1       -0.97        Metal2    half 1's storage node down to the compare
+                                stack
+SLB      -0.46        Metal2    via stack to the SLB gate only
+VGND      0           Metal2    virtual ground, inside the bit only
+SL       +0.46        Metal2    via stack to the SL gate only
+D2       +0.97        Metal2    half 2's storage node up to the compare stack
+SL       +1.20        Metal4    search line
+BL1B     +1.43        Metal2    complement bit line of half 1
+BL2      +1.89        Metal2    bit line of half 2
+=======  ===========  ========  ============================================
 
-The offsets are from the column's centre. The search lines stand 0.46 um
-from their neighbours, 0.05 um more than the Metal2 minimum pitch. Half 1's
-jumper uses the D1 track only in half 1 and the top of the compare stack, so
-half 2 lands its word-line via on that track, and the compare stack its
-match-line via below its strip. Half 1 lands its word-line via on the D2
-track in the same way.
+The offsets are from the column's centre. Half 1's jumper uses the D1 track
+only in half 1 and the top of the compare stack, so half 2 lands its
+word-line via on that track, and the compare stack its left match-line via
+below its strip. Half 1 lands its word-line via on the D2 track in the same
+way.
+
+Horizontal rows
+---------------
+
+==========  ==============  =====================================================
+Net         Height (um)     Where
+==========  ==============  =====================================================
+VGND        0.78, 6.62      Metal3 over each store's PMOS pair, 2.0 um from the
+                            store's substrate edge
+WL          2.345, 5.055    Metal3, one piece in each store
+ML          3.215           Metal3, 0.2 um wide, in the compare stack
+VDD         0, 7.40         Metal1 well-tie rails, shared with the next word
+VSS         2.78, 4.62      Metal1 substrate-tie rails
+==========  ==============  =====================================================
+
+Heights are from the bit's lower edge. The rows were chosen for three
+reasons.
+
+* VGND belongs to one word segment (design review DR13). Each store drops
+  VGND from its strip to its own Metal3 line on a Metal2 stub that ends
+  0.54 um short of the well edge, so abutted words keep their virtual
+  grounds apart. The tile test builds two mirrored words and fails if their
+  VGND nets are one.
+* The search lines moved from Metal2, where each ran 0.26 um from the VGND
+  track over the whole bit, to Metal4 (DR14). They climb from their gate
+  contacts on a via stack and a short Metal3 jog in the compare stack's gate
+  row. On Metal4 they stand 2.4 um apart, and 1.84 um from the next column's
+  lines, between the storage-node and bit-line tracks below.
+* Each end of the compare stack climbs to the match line on its own side,
+  through the free Metal2 slots of the search-line via stacks below the gate
+  row. The Metal1 wire that used to run the length of the substrate rail is
+  gone, and the match line is drawn at the Metal3 minimum width.
+
+The re-track left the bit's size unchanged at 4.24 x 7.40 um between its
+boundaries (31.4 um2), and the sign-off's bounding box stays at 34.68 um2,
+under the 35 um2 stretch row.
+
+======================  ===========  ==========  ===========================
+Per bit (fF), tt        Before       After       Main neighbours after
+======================  ===========  ==========  ===========================
+ML wire                 1.24         1.16        VSS 0.37, WL 0.18, VGND
+                                                 0.09, SL 0.09
+SL wire                 1.56         1.03        substrate and VSS 0.35,
+                                                 VGND 0.15, SLB 0.12, WL
+                                                 0.11, D2 0.11
+======================  ===========  ==========  ===========================
+
+The figures are the capacitors on each net in ``build/pex/tincup_bit.spice``
+(KLayout-PEX), before and after the re-track. In the two-word tile, where
+the next column and the next word are present, ML carries 1.13 fF a bit and
+a search line 0.98 fF a bit. The energy and delay on that tile are in
+doc/sizing.rst.
 
 Cells
 -----
@@ -60,6 +116,12 @@ VDD and VSS come in two pieces each, and the configuration lists them as
 joined by the level above, where the word-line driver and the supply straps
 connect them.
 
+The tile (tincup_tile) holds two words of six bits, the upper word mirrored
+about the x axis so that the words share their VDD rail. It is the
+extracted column of the sizing study and the cell on which the words'
+separate virtual grounds are checked.
+
 The well-tap column (tincup_tap) has the bit's pitch and height. It repeats
 the bit's ties on its rails and joins them to a VDD and a VSS strap on
-Metal2.
+Metal2, and carries the word lines, the match line and VGND across on
+Metal3.

@@ -31,14 +31,14 @@ storage pull-up PMOS        4          0.15        0.13
   the write margin with 0.13 um is already more than 200 mV at sf_cold.
 
 The whole study runs with ``make -C sizing`` from the project root, with
-``PDK_ROOT`` set, and ``make test`` runs it. It took 3 min 24 s on two cores
-(``taskset -c 0,1 make -C sizing``) and writes its figures as
+``PDK_ROOT`` set, and ``make test`` runs it. It took 2 min 20 s on two cores
+(``taskset -c 4,5 make -C sizing``) and writes its figures as
 ``name = number`` lines to ``build/sizing/*.txt``. Each study can also be run
 alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
-``segment``, ``halved``, ``cell``, ``storage``, ``mismatch`` or ``review``. The runner
-keeps at most two ngspice processes by default (``--jobs``, up to 4), each
-single-threaded, and every run folder under ``build/sizing/runs`` carries its
-own copy of the kit's ``.spiceinit``.
+``segment``, ``halved``, ``cell``, ``storage``, ``mismatch``, ``review`` or
+``column``. The runner keeps at most two ngspice processes by default
+(``--jobs``, up to 4), each single-threaded, and every run folder under
+``build/sizing/runs`` carries its own copy of the kit's ``.spiceinit``.
 
 Benches
 -------
@@ -310,7 +310,8 @@ Not run
 
 * Hold SNM in retention mode (VGND raised by the footer) and its mismatch
   spread at ss_hot, which the footer sizing must cover.
-* Leakage of the chosen bit, and any bench with wiring or extraction.
+* Leakage of the chosen bit. The only benches with wiring are those of the
+  extracted column below.
 * Any testbench on the drawn bit. Its area is given under "Well ties" below.
   Every device is at or near the kit's minimum width, so the area is set by
   the PCells' diffusion ends and contacts and by the nine Metal2 tracks
@@ -436,3 +437,270 @@ With these sizes the bit is 4.24 um by 7.40 um between its boundaries
 34.68 um\ :sup:`2` as ``tincup_bit.area_um2``, the bounding box, which also
 counts the NWell that encloses the well ties 0.39 um past the top and bottom
 edges. That meets the 35 um\ :sup:`2` stretch row.
+
+Extracted column
+----------------
+
+The column study puts the extracted bits of one match line under the
+segment bench's precharge PMOS and sense inverter, so that delay, search
+energy and storage-node kick are read with the wire loads in place (design
+review, DR14 to DR19). It is part of ``make -C sizing`` and runs alone with
+``python3 sizing/run.py column``, which writes ``build/sizing/column.txt``.
+The study took 32 s on two cores (``taskset -c 4,5 make -C sizing column``).
+
+Netlist
+~~~~~~~
+
+The column is the KLayout-PEX extraction of a tile of two mirrored words of
+six bits, ``build/pex/tincup_tile.spice``, written by ``make pex``. Bit 0 is
+at the left end, farthest from the sense, and the inner nets carry the
+schematic's flattened names (``xw0b3_D1``, ``xw0b3_xcompare_NA``). The study
+fails if that file has other ports, holds anything but kit devices and
+capacitors, or lacks a probed net.
+
+Every figure below comes from the tile as extracted from the working layout
+of the re-tracked bit column (``column.standin = 0``), so the figures will
+move with the layout. Where the tile has not been extracted, the study
+builds a stand-in in ``build/sizing/column`` from twelve copies of
+``build/pex/tincup_bit.spice``, flattened with the tile's ports and net
+names, and prints ``column.standin = 1``. The stand-in has no capacitance
+between neighbouring bits or between the two words. With neither netlist in
+``build/pex`` the study fails.
+
+Benches
+~~~~~~~
+
+==========================  ==================================================
+Bench                       Measures
+==========================  ==================================================
+``column_tile.spice``       tile instance and ``.ic`` of every storage node,
+                            shared by the benches below
+``column_delay.spice``      one-bit-miss delay and the precharge charge of
+                            word 0
+``column_energy.spice``     energy terms of two missing cycles
+``column_charge.spice``     device capacitance on ML and on the search lines
+``column_kick.spice``       peaks of the '0' storage nodes with a footer switch
+==========================  ==================================================
+
+Each word has its own precharge PMOS (0.5/0.13 um) and sense inverter (PMOS
+0.15/0.13 um, NMOS 0.15/0.5 um) with 1 fF on MISS, as in ``segment6.spice``.
+There is no keeper. Both words share the search lines, the bit lines are held
+at VDD and both word lines are low. Every storage node of both words is set
+with ``.ic``, and every bench prints ``lost_states``, which was 0 in all 32
+runs. The benches use KLU, a 5 ps step and one thread.
+
+One-bit-miss delay
+~~~~~~~~~~~~~~~~~~
+
+Word 0 misses in bit 0 only. Bits 1 to 4 match with a data device on and
+bit 5 holds X. Word 1 holds the same values except that bit 0 matches, and a
+MISS of word 1 above 50% fails the run. VGND of both words is a 0 V source.
+ML starts at 0 V, PREB rises at 1.0 ns and the search lines switch at 1.2 ns
+with a 50 ps edge. The delay runs from bit 0's rising search line at 50% to
+MISS at 50%, and the figure is the worse of the two key senses. The ML energy
+is VDD times the charge that word 0's precharge supply delivers while ML
+rises from 0 V, per bit.
+
+=========  ==========  ==========  ============  =============
+Corner     Key 0 (ns)  Key 1 (ns)  Schematic     ML energy
+                                   (ns)          (fJ per bit)
+=========  ==========  ==========  ============  =============
+ss_cold    0.471       0.472       0.218         2.20
+sf_cold    0.353       0.354       0.166         2.21
+tt         0.278       0.279       0.138         2.80
+=========  ==========  ==========  ============  =============
+
+The schematic column repeats the compare-width table at 0.15 um. The wire
+load slows the miss by a factor of 2.0 to 2.2.
+
+Search energy
+~~~~~~~~~~~~~
+
+Both words miss in every bit at tt, and both MLs start precharged. The bench
+runs two cycles of 1.0 ns precharge and 2.0 ns evaluate. The search lines rise
+0.2 ns after PREB and fall 0.1 ns before the cycle ends, so EVAL falls before
+PREB. The figure is the energy of the second cycle, from the start of
+precharge to the end of evaluate, over the tile's 12 bits (DR9).
+
+* The precharge devices (ML term), the sense inverters, the cells and the bit
+  lines each have a supply of their own.
+* PREB and the search lines are ideal sources. Each is charged with VDD times
+  the charge it delivers from the start of its rise to the start of its fall,
+  while a CMOS driver's pull-up would conduct (DR17). That interval also
+  takes in the charge that the falling ML pulls through its coupling to the
+  raised line. A line that stays low costs nothing.
+* Keys are written from bit 5 down to bit 0, and every bit stores the
+  complement of its key bit. In the tile, each bit's SL couples by 0.24 fF to
+  its own SLB and by 0.23 fF to the next bit's SLB. Keys 111111 and 000000
+  raise only SL or only SLB, so no two coupled lines rise together. Keys
+  101010 and 010101 raise two and three coupled pairs (0.47 and 0.70 fF, as
+  the study prints them), see DR18.
+
+=======  ======  ======  ======  ======  ======
+Key      ML      SL      Sense   PREB    Total
+=======  ======  ======  ======  ======  ======
+111111   3.258   2.015   0.379   0.221   5.874
+000000   3.270   1.965   0.379   0.221   5.834
+101010   3.264   1.888   0.379   0.221   5.752
+010101   3.264   1.815   0.379   0.221   5.680
+=======  ======  ======  ======  ======  ======
+
+The figures are in fJ per bit. The cells and bit lines drew less than
+0.001 fJ per bit, and the total includes them. Raising coupled lines
+together saves up to 0.2 fJ per bit of SL energy, as DR18 expects, so the
+worst key is 111111 with 5.87 fJ per bit. Its ML and SL terms come to
+5.27 fJ, which is 32% over the 4.0 fJ that DR14 aims at for ML and SL
+together, before the drivers, keeper, MISS and MATCH wires are counted.
+
+Hand figure
+~~~~~~~~~~~
+
+The hand figure is alpha C V\ :sup:`2` with every missing ML and every
+raised search line switching once per cycle:
+E = (sum of C_ML + sum of raised C_SL) VDD\ :sup:`2` / 12. Each C is the sum
+of the capacitors on that net in the extracted netlist plus the capacitance
+of the devices on the net, because the extraction holds only wire capacitors
+(DR16). The device part comes from ``column_charge.spice`` on a copy of the
+tile with every capacitor removed.
+
+* For ML, both MLs are ramped from 0 V to VDD in 1 ns by sources, with the
+  energy bench's stored values, the search lines low, the precharge device
+  off and the sense inverter attached. The middle node behind each on data
+  device is charged with ML and is counted.
+* For the search lines, the key's raised lines are ramped with both MLs at
+  0 V, so that no missing stack conducts.
+* The leakage over each ramp is taken as twice the charge of the 0.5 ns
+  quiet interval after it.
+
+C_ML came to 2.05 fF per bit (1.13 fF wire). A search line carries 1.94 to
+2.04 fF of wire over its two bits and 0.52 fF of search-device gates.
+
+=======  ======  ======  ======  ======  ======  ======  ==========
+Key      ML      ML      Ratio   SL      SL      Ratio   One-cycle
+         (sim)   (hand)          (sim)   (hand)          ML ratio
+=======  ======  ======  ======  ======  ======  ======  ==========
+111111   3.258   2.954   1.10    2.015   1.797   1.12    -0.02
+000000   3.270   2.954   1.11    1.965   1.783   1.10    -0.02
+101010   3.264   2.954   1.10    1.888   1.799   1.05    -0.02
+010101   3.264   2.954   1.10    1.815   1.781   1.02    -0.02
+=======  ======  ======  ======  ======  ======  ======  ==========
+
+The study fails unless the ML term, the SL term and their sum each agree
+with the hand figure within 20%, and unless the ML term of the one-cycle
+window fails that check. The one-cycle window is the first cycle, which
+starts with ML precharged and never pays for it (DR9). The tests hold the
+method to a known capacitor (``tests/test_column.py``).
+
+The simulation reads about 10% over the hand figure. ML and the raised
+search line move against each other in every cycle: ML falls while the line
+is held high, and the line falls while ML is low and its stack has just
+turned off. Their coupling (0.16 fF per bit between ML and the SL and SLB of
+each bit) and the channel charge of the search device are therefore paid
+twice in the simulation and once in alpha C V\ :sup:`2`. The hand figure
+counts the coupling between raised lines as if the neighbour were still,
+which is why the SL ratio falls for keys 101010 and 010101. We take the
+simulated figure and keep the hand figure as its check.
+
+Closing the aims
+~~~~~~~~~~~~~~~~
+
+The re-track brought ML and SL from about 5.9 fJ per bit (the hand sum on
+the first drawn bit) to 5.27 fJ on the tile, and the one-bit-miss delay at
+ss_cold to 0.472 ns. Both miss the aims of 4.0 fJ and 0.40 ns. A search line
+now carries about 1.0 fF of wire per bit, which is what an isolated
+minimum-width line of the bit's height carries on any layer, and most of the
+match line's 1.13 fF per bit sits in the contacts and Metal1 beside the
+substrate rail and in the word line 0.58 um away. Wiring alone will not
+close the energy aim, so the periphery issue takes one of these levers.
+The figures below are scaled from the measured terms of key 111111 and were
+not simulated.
+
+* Segment 1 evaluates only where segment 0 matched. In every miss placement
+  of the energy row only one match line per word discharges, so the ML term
+  halves to 1.63 fJ and ML plus SL comes to 3.65 fJ per bit. A miss in
+  segment 1 is then found after segment 0's evaluation, so the search delay
+  grows by about one segment delay (0.47 ns at ss_cold) and a gate, which
+  leaves about 0.5 ns of the 1.5 ns row for the search-line driver and the
+  block's wires. Segment 1's footer could carry the enable per word.
+* The match line swings below VDD, for example precharged by an NMOS to
+  VDD - Vtn, about 0.75 V at tt. The ML term scales with the swing, to about
+  2.0 fJ, so ML plus SL comes to about 4.0 fJ. The sense must then trip
+  below about 0.5 V, its margin shrinks at ss_cold where Vtn is highest, and
+  the keeper must hold a line that is no longer at a rail.
+* Two 0.15 um fingers in each compare device (the third halved attempt
+  below) gave 0.298 ns at ss_cold for 12% more ML energy in the model. That
+  meets the delay aim, but costs about 0.4 fJ per bit, and it needs a drawn
+  and extracted two-finger stack before it is chosen.
+
+Storage-node kick
+~~~~~~~~~~~~~~~~~
+
+VGND of each word returns to VSS through an sg13_lv_nmos of 2/0.13 um with its
+gate at VDD, a sketch of the footer's main switch. The bench starts in the
+evaluate phase with both MLs precharged. The key is all ones in one run and
+all zeros in the other, and its lines rise at 0.2 ns with a 50 ps edge.
+Word 0 misses in every bit (DR19). Word 1 misses in bits 1 to 5 and holds X
+in bit 0, so one of its '0' nodes is the D2 or D1 next to the raised line
+(0.11 fF) over a bouncing VGND. For every storage node that starts low, the
+peak over the run is taken above VSS and above its word's VGND, and the
+larger figure of the two keys is given.
+
+=========  ====  ==========  ==========  ==========
+Corner     Word  VGND peak   Above VSS   Above VGND
+                 (mV)        (mV)        (mV)
+=========  ====  ==========  ==========  ==========
+ff_cold    0     84.5        78.8        7.5
+ff_cold    1     74.7        68.9        6.4
+sf_cold    0     53.6        48.4        4.7
+sf_cold    1     49.3        42.5        8.3
+fs_hot     0     68.3        62.7        6.1
+fs_hot     1     62.2        54.8        6.5
+=========  ====  ==========  ==========  ==========
+
+Almost all of the peak above VSS is VGND bounce, which the '0' nodes follow
+through their pull-downs. The search-line edge itself adds at most 8.3 mV,
+at sf_cold on the X bit of word 1. No storage node lost its state.
+
+Halved compare devices with wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the three attempts behind the listed miss
+``tincup:faults:compare_width_halved``, rerun on the extracted column. Each
+copy of the tile netlist (``build/sizing/column/tincup_tile.*.spice``) keeps
+every extracted capacitor and changes only ``w`` and ``ng`` of the 48
+compare devices, data and search devices alike. Their ``as``, ``ad``, ``ps``
+and ``pd`` stay as drawn for one 0.15 um finger, so the wider copies carry
+the junctions of the narrow device, and their ML energy is low by whatever
+junction a drawn wider device would add. The 0.075 um device is below the
+kit's minimum width of 0.15 um and is model extrapolation. Delay and ML
+energy are read as in the delay table.
+
+================  =========  ========  ========  ========  =========  =========
+Attempt           Corner     Delay     Halved    Change    ML energy  Halved
+                             (ns)      (ns)      (%)       (fJ/bit)   (fJ/bit)
+================  =========  ========  ========  ========  =========  =========
+0.15 to 0.075     ss_cold    0.472     0.551     +16.6     2.20       2.02
+0.15 to 0.075     sf_cold    0.354     0.414     +16.9     2.21       2.04
+0.30 to 0.15      ss_cold    0.447     0.472     +5.5      2.54       2.20
+0.30 to 0.15      sf_cold    0.339     0.354     +4.4      2.57       2.21
+2 x 0.15 to 0.15  ss_cold    0.298     0.472     +58.3     2.46       2.20
+2 x 0.15 to 0.15  sf_cold    0.225     0.354     +57.1     2.49       2.21
+================  =========  ========  ========  ========  =========  =========
+
+With wire on ML, a halved device no longer sheds match-line load as fast as
+it loses current, so every halving slows the miss, unlike the schematic
+segment. The chosen stack still cannot carry the fault.
+
+* The chosen 0.15 um device halves to 0.075 um, which cannot be drawn.
+* A drawable halving (0.3 to 0.15 um) moves the delay by 4.4 to 5.5%, less
+  than the 15% spread of the schematic mismatch samples at ss_cold.
+* Halving a two-finger stack to one finger slows the miss by 57 to 58%, but
+  the chosen stack has one finger.
+
+The entry therefore stays a listed miss with the narrow-width reason (DR3).
+
+The last attempt also shows that, in the model, two 0.15 um fingers make the
+miss 37% faster at ss_cold than one finger for 12% more ML energy, because
+the narrow-width effect applies per finger. The junctions of that copy are
+those of one finger, so a drawn two-finger stack needs its own extraction
+before the compare width is reconsidered on it.

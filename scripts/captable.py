@@ -6,19 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tincup.spice import NetlistError, logical_lines  # noqa: E402
-
-SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def farads(text):
-    value = text.lower()
-    try:
-        if value[-1] in SCALE:
-            return float(value[:-1]) * SCALE[value[-1]]
-        return float(value)
-    except (ValueError, IndexError):
-        raise NetlistError(f"cannot read the capacitance '{text}'") from None
+from tincup.spice import NetlistError, logical_lines, number  # noqa: E402
 
 
 def couplings(text):
@@ -32,7 +20,7 @@ def couplings(text):
             raise NetlistError(f"capacitor with no value: '{line}'")
         first, second = sorted((words[1].upper(), words[2].upper()))
         if first != second:
-            pairs[(first, second)] += farads(words[3]) * 1e15
+            pairs[(first, second)] += number(words[3]) * 1e15
     if not pairs:
         raise NetlistError("the netlist holds no capacitor")
     return dict(pairs)

@@ -38,12 +38,26 @@ def run(command, log, **options):
 
 
 def lvs_options(joined):
-    # Subcell labels (a store's D and DB inside the bit) merge into the top cell's nets and read as port
-    # mismatches, so port names are left to the renaming, which maps every schematic port or stops.
-    options = {"ignore_top_ports_mismatch": "true"}
-    if joined:
-        options["implicit_nets"] = ",".join(joined)
-    return options
+    return {"implicit_nets": ",".join(joined)} if joined else {}
+
+
+def top_labels_only(source, target, cell):
+    """A copy of the layout whose only labels are the top cell's ports."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(source))
+    if not layout.has_cell(cell):
+        raise NetlistError(f"{source} has no cell {cell}")
+    top = layout.cell(cell).cell_index()
+    for inner in layout.each_cell():
+        if inner.cell_index() == top:
+            continue
+        for index in layout.layer_indexes():
+            shapes = inner.shapes(index)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
+    layout.write(str(target))
 
 
 def extract(cell, joined, settings):
@@ -59,13 +73,17 @@ def extract(cell, joined, settings):
     flat.write_text(lvs_form(schematic.read_text(), cell))
 
     # KIT LVS
-    layout = settings.gds / f"{cell}.gds"
-    if not layout.is_file():
-        raise NetlistError(f"no layout {layout}")
+    # A subcell's port labels (the bit's WL inside a tile) would name the top cell's nets as well, and
+    # the kit's LVS then neither joins them as implicit nets nor matches the top ports.
+    source = settings.gds / f"{cell}.gds"
+    if not source.is_file():
+        raise NetlistError(f"no layout {source}")
+    layout = folder / f"{cell}.gds"
+    top_labels_only(source, layout, cell)
     options = lvs_options(joined)
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     command = [sys.executable, str(deck), f"--layout={layout}", f"--netlist={flat}", f"--run_dir={folder / 'lvs'}",
-               f"--topcell={cell}", "--ignore_top_ports_mismatch"]
+               f"--topcell={cell}"]
     if joined:
         command.append(f"--implicit_nets={options['implicit_nets']}")
     run(command, folder / "lvs.log")
@@ -80,7 +98,7 @@ def extract(cell, joined, settings):
     # Its own LVS run takes the same options through a KLayout wrapper.
     wrapper = folder / "klayout.sh"
     extra = " ".join(f"-rd {shlex.quote(f'{key}={value}')}" for key, value in options.items())
-    wrapper.write_text(f'#!/bin/sh\nexec klayout "$@" {extra}\n')
+    wrapper.write_text(f'#!/bin/sh\nexec klayout "$@" {extra}\n' if extra else '#!/bin/sh\nexec klayout "$@"\n')
     wrapper.chmod(0o755)
     output = folder / "kpex"
     netlist = folder / f"{cell}.kpex.spice"

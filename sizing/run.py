@@ -13,6 +13,10 @@ from pathlib import Path
 SIZING = Path(__file__).resolve().parent
 ROOT = SIZING.parent
 BUILD = ROOT / "build" / "sizing"
+PEX = ROOT / "build" / "pex"
+
+sys.path.insert(0, str(ROOT))
+from tincup.spice import KIT_DEVICES, NetlistError, number, split_instance, subcircuits  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 27),
@@ -61,7 +65,7 @@ TIMEOUT = 600  # s per ngspice run
 # OUTPUT PARSING
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]+)\s*=\s*(\S*)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FIGURE_LIKE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]*\s*=|(segment|cap|snm|write|retention)\.)")
+FIGURE_LIKE = re.compile(r"^\s*([A-Za-z_]\w*\.[\w.]*\s*=|(segment|cap|snm|write|retention|column)\.)")
 NOT_FINITE = {"nan", "inf", "infinity"}
 SAMPLE = re.compile(r"\.s\d+$")
 ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
@@ -119,13 +123,14 @@ def um(value):
 
 
 class Job:
-    def __init__(self, name, deck, corner, params, seed=None, overrides=None):
+    def __init__(self, name, deck, corner, params, seed=None, overrides=None, includes=None):
         self.name = name
         self.deck = deck
         self.corner = corner
         self.params = params
         self.seed = seed
         self.overrides = overrides or {}
+        self.includes = [SIZING / "cells.spice"] if includes is None else includes
         self.figures = {}
         self.error = None
 
@@ -143,8 +148,8 @@ class Job:
                  f".temp {temp}",
                  f".param vdd={vdd}"]
         lines += [f".param {key}={value}" for key, value in self.params.items()]
-        lines += [f".include {here / 'cells.spice'}",
-                  f".include {here / self.deck}"]
+        lines += [f".include {os.path.relpath(path, folder)}" for path in self.includes]
+        lines += [f".include {here / self.deck}"]
         # ngspice keeps the last definition of a parameter, so these replace
         # the bench's own defaults.
         lines += [f".param {key}={value}" for key, value in self.overrides.items()]
@@ -498,9 +503,389 @@ def study_review(args):
                                               for corner in RETENTION_CORNERS})
 
 
+# EXTRACTED COLUMN
+WORDS = range(2)
+BITS = range(6)
+TILE_BITS = len(WORDS) * len(BITS)
+TILE_PORTS = ([f"{line}_{bit}" for bit in BITS for line in ("BL1", "BL1B", "BL2", "BL2B")]
+              + [f"SL{bit}" for bit in BITS] + [f"SLB{bit}" for bit in BITS]
+              + ["WL0", "WL1", "ML0", "ML1", "VGND0", "VGND1", "VDD", "VSS"])
+BIT_PORTS = ["BL1", "BL1B", "BL2", "BL2B", "WL", "SL", "SLB", "ML", "VDD", "VGND", "VSS"]
+STORAGE_NODES = ("D1", "D1B", "D2", "D2B")
+MIDDLE_NODES = ("xcompare_NA", "xcompare_NB")
+COLUMN_DELAY_CORNERS = ["ss_cold", "sf_cold", "tt"]
+COLUMN_HALVED_CORNERS = ["ss_cold", "sf_cold"]
+COLUMN_KICK_CORNERS = ["ff_cold", "sf_cold", "fs_hot"]
+ENERGY_CORNER = "tt"
+ENERGY_KEYS = ["111111", "000000", "101010", "010101"]  # bit 5 first
+DELAY_KEYS = (1, 0, 1, 0, 1)  # bits 1 to 5
+DELAY_WINDOW_NS = 2.0
+AGREEMENT = 0.20
+# Compare devices of each attempt, unhalved and halved, as (total width in um, fingers)
+HALVED_ATTEMPTS = {
+    "w0.15": ((0.15, 1), (0.075, 1)),
+    "w0.30": ((0.30, 1), (0.15, 1)),
+    "ng2": ((0.30, 2), (0.15, 1)),
+}
+
+
+def spice_value(text):
+    try:
+        return number(text)
+    except NetlistError as error:
+        raise MeasurementError(str(error)) from None
+
+
+def key_bits(key):
+    """Key bits by bit number from a key written bit 5 first."""
+    if not re.fullmatch(r"[01]{6}", key):
+        raise MeasurementError(f"a key is six bits of 0 and 1, not {key!r}")
+    return [int(key[-1 - bit]) for bit in BITS]
+
+
+def read_cell(text, name, ports):
+    try:
+        cells = subcircuits(text)
+    except NetlistError as error:
+        raise MeasurementError(f"cannot read the netlist ({error})") from None
+    if name not in cells:
+        raise MeasurementError(f"the netlist has no .subckt {name}")
+    cell = cells[name]
+    if [port.upper() for port in cell.ports] != [port.upper() for port in ports]:
+        raise MeasurementError(f"{name} has the ports {' '.join(cell.ports)}, not {' '.join(ports)}")
+    return cell
+
+
+class Tile:
+    def __init__(self, text):
+        cell = read_cell(text, "tincup_tile", TILE_PORTS)
+        self.ports = cell.ports
+        self.devices = []
+        self.capacitors = []
+        for line in cell.lines:
+            words = line.split()
+            kind = words[0][0].upper()
+            if kind == "X":
+                try:
+                    nets, model, params = split_instance(words[1:])
+                except NetlistError as error:
+                    raise MeasurementError(str(error)) from None
+                if model not in KIT_DEVICES or len(nets) != 4:
+                    raise MeasurementError(f"not a kit MOS device: '{line}'")
+                self.devices.append((words[0], [net.upper() for net in nets], model, params))
+            elif kind == "C" and len(words) == 4:
+                self.capacitors.append((words[0], words[1].upper(), words[2].upper(), spice_value(words[3])))
+            else:
+                raise MeasurementError(f"the tile holds only kit devices and capacitors, not '{line}'")
+        nets = {net for _, terminals, _, _ in self.devices for net in terminals}
+        nets |= {net for _, first, second, _ in self.capacitors for net in (first, second)}
+        probed = [f"XW{word}B{bit}_{node}".upper() for word in WORDS for bit in BITS
+                  for node in STORAGE_NODES + MIDDLE_NODES]
+        missing = [net for net in probed + ["ML0", "ML1"] if net not in nets]
+        if missing:
+            raise MeasurementError(f"the tile has no net {', '.join(missing[:4])}"
+                                   + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+
+    def wire(self, net):
+        """Sum of the extracted capacitors on a net, in F."""
+        net = net.upper()
+        values = [value for _, first, second, value in self.capacitors
+                  if net in (first, second) and first != second]
+        if not values:
+            raise MeasurementError(f"the tile has no capacitor on {net}")
+        return sum(values)
+
+    def coupling(self, nets):
+        """Sum of the capacitors between any two of the given nets, in F."""
+        nets = {net.upper() for net in nets}
+        return sum(value for _, first, second, value in self.capacitors
+                   if first in nets and second in nets and first != second)
+
+    def compare_devices(self):
+        middle = tuple(f"_{node}".upper() for node in MIDDLE_NODES)
+        found = [name for name, (drain, _, source, _), _, _ in self.devices
+                 if drain.endswith(middle) or source.endswith(middle)]
+        expected = 4 * len(WORDS) * len(BITS)
+        if len(found) != expected:
+            raise MeasurementError(f"the tile has {len(found)} compare devices, not {expected}")
+        return set(found)
+
+    def compare_size(self):
+        compare = self.compare_devices()
+        sizes = {(round(spice_value(params["w"]) * 1e6, 4), int(spice_value(params.get("ng", "1"))))
+                 for name, _, _, params in self.devices if name in compare}
+        if len(sizes) != 1:
+            raise MeasurementError(f"the compare devices are not alike: {sorted(sizes)}")
+        return sizes.pop()
+
+    def text(self, capacitors=True, compare=None):
+        """The tile as a netlist, without its capacitors or with other compare devices."""
+        changed = self.compare_devices() if compare else set()
+        lines = [f".subckt tincup_tile {' '.join(self.ports)}"]
+        for name, nets, model, params in self.devices:
+            if name in changed:
+                width, fingers = compare
+                params = {**params, "w": f"{width * 1e-6:.4g}", "ng": str(fingers)}
+            lines.append(" ".join([name, *nets, model, *(f"{key}={value}" for key, value in params.items())]))
+        if capacitors:
+            lines += [f"{name} {first} {second} {value:.6g}" for name, first, second, value in self.capacitors]
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+
+def standin_tile(bit_text):
+    """Twelve extracted bits, flattened into a tincup_tile with the real tile's ports and net names."""
+    bit = read_cell(bit_text, "tincup_bit", BIT_PORTS)
+    lines = [f".subckt tincup_tile {' '.join(TILE_PORTS)}"]
+    for word in WORDS:
+        for position in BITS:
+            instance = f"xw{word}b{position}"
+            ports = dict(zip((port.upper() for port in bit.ports),
+                             [f"BL1_{position}", f"BL1B_{position}", f"BL2_{position}", f"BL2B_{position}",
+                              f"WL{word}", f"SL{position}", f"SLB{position}", f"ML{word}", "VDD",
+                              f"VGND{word}", "VSS"]))
+
+            def net(name):
+                return ports.get(name.upper(), f"{instance}_{name}")
+
+            for line in bit.lines:
+                words = line.split()
+                kind = words[0][0].upper()
+                if kind == "X":
+                    nets, model, _ = split_instance(words[1:])
+                    rest = words[1 + len(nets) + 1:]
+                    lines.append(" ".join([f"{words[0]}_{instance}", *map(net, nets), model, *rest]))
+                elif kind == "C" and len(words) == 4:
+                    lines.append(f"{words[0]}_{instance} {net(words[1])} {net(words[2])} {words[3]}")
+                else:
+                    raise MeasurementError(f"cannot place '{line}' of the extracted bit")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def column_netlist():
+    """The extracted tile, or a stand-in built from the extracted bit while the tile does not exist."""
+    tile = PEX / "tincup_tile.spice"
+    if tile.is_file():
+        return tile, False
+    bit = PEX / "tincup_bit.spice"
+    if not bit.is_file():
+        raise MeasurementError(f"neither {tile} nor {bit} exists, so the column cannot be simulated (make pex)")
+    standin = BUILD / "column" / "tincup_tile.standin.spice"
+    standin.parent.mkdir(parents=True, exist_ok=True)
+    standin.write_text(standin_tile(bit.read_text()))
+    return standin, True
+
+
+def stored_params(stored):
+    levels = {0: (0, 1), 1: (1, 0), "X": (0, 0)}
+    params = {}
+    for word in WORDS:
+        for bit in BITS:
+            params[f"d1_w{word}b{bit}"], params[f"d2_w{word}b{bit}"] = levels[stored[word][bit]]
+    return params
+
+
+def column_job(name, deck, corner, netlist, keys, stored):
+    params = {**{key: um(value) for key, value in PERIPHERY.items()},
+              **{f"k{bit}": keys[bit] for bit in BITS}, **stored_params(stored)}
+    return Job(name, deck, corner, params, includes=[netlist, SIZING / "column_tile.spice"])
+
+
+def delay_pattern(sense):
+    """Word 0 misses in bit 0 only, and word 1 matches. Bits 1 to 4 have a data device on, bit 5 holds X."""
+    keys = [sense, *DELAY_KEYS]
+    matching = [*DELAY_KEYS[:4], "X"]
+    return keys, [[1 - sense, *matching], [sense, *matching]]
+
+
+def energy_pattern(key):
+    keys = key_bits(key)
+    missing = [1 - value for value in keys]
+    return keys, [missing, missing]
+
+
+def kick_pattern(sense):
+    """Word 0 misses in every bit. Word 1 holds X in bit 0, where the rising line couples to a '0'."""
+    keys = [sense] * len(BITS)
+    missing = [1 - sense] * len(BITS)
+    return keys, [missing, ["X", *missing[1:]]]
+
+
+def size_tag(size):
+    width, fingers = size
+    return f"w{width:.3f}" + (f"ng{fingers}" if fingers > 1 else "")
+
+
+def agreement(simulated, hand):
+    if hand <= 0:
+        raise MeasurementError(f"the hand figure is {hand:.4g}, not a capacitance")
+    return simulated / hand
+
+
+def agrees(simulated, hand, limit=AGREEMENT):
+    return abs(agreement(simulated, hand) - 1) <= limit
+
+
+def worst(values):
+    """Name and value of the largest entry."""
+    if not values:
+        raise MeasurementError("nothing to take the worst of")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def require(job, key, expected):
+    value = job.get(key)
+    if value != expected:
+        raise MeasurementError(f"{job.name} printed {key} = {value:g}, not {expected:g}")
+    return value
+
+
+def study_column(args):
+    netlist, standin = column_netlist()
+    tile = Tile(netlist.read_text())
+    folder = BUILD / "column"
+    folder.mkdir(parents=True, exist_ok=True)
+    if standin:
+        print(f"the extracted tile is not there, so the column is the stand-in {netlist.relative_to(ROOT)}")
+
+    # NETLIST COPIES
+    # The wire capacitors stay as extracted, so only the compare devices change.
+    drawn = tile.compare_size()
+    if drawn != (COMPARE_WIDTH, 1):
+        raise MeasurementError(f"the tile's compare devices are {drawn}, not the chosen {COMPARE_WIDTH} um")
+    copies = {drawn: netlist}
+    for size in {size for pair in HALVED_ATTEMPTS.values() for size in pair} - {drawn}:
+        copies[size] = folder / f"tincup_tile.{size_tag(size)}.spice"
+        copies[size].write_text(tile.text(compare=size))
+    devices_only = folder / "tincup_tile.devices.spice"
+    devices_only.write_text(tile.text(capacitors=False))
+
+    # RUNS
+    jobs = []
+    for size, path in copies.items():
+        corners = COLUMN_DELAY_CORNERS if size == drawn else COLUMN_HALVED_CORNERS
+        for corner in corners:
+            for sense in (0, 1):
+                jobs.append(column_job(f"column_delay_{size_tag(size)}_{corner}_key{sense}", "column_delay.spice",
+                                       corner, path, *delay_pattern(sense)))
+    for key in ENERGY_KEYS:
+        jobs.append(column_job(f"column_energy_{key}", "column_energy.spice", ENERGY_CORNER, netlist,
+                               *energy_pattern(key)))
+        jobs.append(column_job(f"column_charge_{key}", "column_charge.spice", ENERGY_CORNER, devices_only,
+                               *energy_pattern(key)))
+    for corner in COLUMN_KICK_CORNERS:
+        for sense in (0, 1):
+            jobs.append(column_job(f"column_kick_{corner}_key{sense}", "column_kick.spice", corner, netlist,
+                                   *kick_pattern(sense)))
+    done = run_all(jobs, args.jobs)
+    runs = {job.name: job for job in done}
+
+    rows = [("column.standin", float(standin)),
+            ("column.ml_wire_ff_per_bit", sum(tile.wire(f"ML{word}") for word in WORDS) * 1e15 / TILE_BITS)]
+    rows += [(f"column.{line.lower()}_wire_ff", tile.wire(line) * 1e15)
+             for bit in BITS for line in (f"SL{bit}", f"SLB{bit}")]
+
+    # ONE-BIT-MISS DELAY
+    def delay(size, corner):
+        stem = f"column_delay_{size_tag(size)}_{corner}"
+        for sense in (0, 1):
+            run = runs[f"{stem}_key{sense}"]
+            require(run, "column.false_misses", 0)
+            if run.get("column.delay_ns") >= DELAY_WINDOW_NS:
+                raise MeasurementError(f"{run.name}: no miss within the {DELAY_WINDOW_NS} ns window")
+        energy = max(runs[f"{stem}_key{sense}"].get("column.ml_energy_fj_per_bit") for sense in (0, 1))
+        return worse_key(done, stem, key="column.delay_ns"), energy
+
+    print(f"{'corner':>8} {'key 0 ns':>9} {'key 1 ns':>9} {'delay ns':>9} {'E_ML fJ':>8}")
+    for corner in COLUMN_DELAY_CORNERS:
+        stem = f"column_delay_{size_tag(drawn)}_{corner}"
+        senses = [runs[f"{stem}_key{sense}"].get("column.delay_ns") for sense in (0, 1)]
+        worse, energy = delay(drawn, corner)
+        rows += [(f"column.delay.{corner}.key0_ns", senses[0]), (f"column.delay.{corner}.key1_ns", senses[1]),
+                 (f"column.delay.{corner}.delay_ns", worse),
+                 (f"column.delay.{corner}.ml_energy_fj_per_bit", energy)]
+        print(f"{corner:>8} {senses[0]:9.3f} {senses[1]:9.3f} {worse:9.3f} {energy:8.3f}")
+
+    # SEARCH ENERGY AND HAND FIGURE
+    vdd = CORNERS[ENERGY_CORNER][1]
+    failures = []
+    totals = {}
+    print(f"{'key':>7} {'window':>7} {'ML':>6} {'SL':>6} {'sense':>6} {'PREB':>6} {'cells':>6} {'total':>6}"
+          f" {'hand ML':>8} {'hand SL':>8} {'ML/hand':>8} {'SL/hand':>8}")
+    for key in ENERGY_KEYS:
+        energy, charge = runs[f"column_energy_{key}"], runs[f"column_charge_{key}"]
+        keys = key_bits(key)
+        rising = [f"SL{bit}" if keys[bit] else f"SLB{bit}" for bit in BITS]
+        c_ml = [tile.wire(f"ML{word}") + charge.get(f"column.cap.ml{word}_ff") * 1e-15 for word in WORDS]
+        c_sl = [tile.wire(line) + charge.get(f"column.cap.{line.lower()}_ff") * 1e-15 for line in rising]
+        hand_ml = sum(c_ml) * vdd**2 * 1e15 / TILE_BITS
+        hand_sl = sum(c_sl) * vdd**2 * 1e15 / TILE_BITS
+        prefix = f"column.energy.key{key}"
+        rows += [(f"{prefix}.rising_coupling_ff", tile.coupling(rising) * 1e15),
+                 (f"{prefix}.c_ml_ff_per_bit", sum(c_ml) * 1e15 / TILE_BITS),
+                 (f"{prefix}.c_sl_ff_per_line", sum(c_sl) * 1e15 / len(rising)),
+                 (f"{prefix}.hand_ml_fj_per_bit", hand_ml), (f"{prefix}.hand_sl_fj_per_bit", hand_sl)]
+        for cycle, window in ((2, "second"), (1, "one")):
+            require(energy, f"column.cycle{cycle}.missed_words", len(WORDS))
+            terms = {term: energy.get(f"column.cycle{cycle}.{term}_fj_per_bit")
+                     for term in ("ml", "sl", "sense", "preb", "cells", "bitlines", "total")}
+            ratios = {"ml": agreement(terms["ml"], hand_ml), "sl": agreement(terms["sl"], hand_sl),
+                      "ml_sl": agreement(terms["ml"] + terms["sl"], hand_ml + hand_sl)}
+            tag = f"{prefix}.{'' if cycle == 2 else 'one_cycle.'}"
+            rows += [(f"{tag}{term}_fj_per_bit", value) for term, value in terms.items()]
+            rows += [(f"{tag}ratio_{term}", value) for term, value in ratios.items()]
+            print(f"{key:>7} {window:>7} " + " ".join(f"{terms[term]:6.3f}" for term in
+                                                      ("ml", "sl", "sense", "preb", "cells", "total"))
+                  + f" {hand_ml:8.3f} {hand_sl:8.3f} {ratios['ml']:8.3f} {ratios['sl']:8.3f}")
+            if cycle == 2:
+                totals[key] = terms["total"]
+                failures += [f"key {key}: {term} is {ratio:.3f} of the hand figure"
+                             for term, ratio in ratios.items() if abs(ratio - 1) > AGREEMENT]
+            elif agrees(terms["ml"], hand_ml):
+                failures.append(f"key {key}: the one-cycle window passes the ML cross-check ({ratios['ml']:.3f})")
+    key, total = worst(totals)
+    rows += [("column.energy.worst_key", float(int(key, 2))), ("column.energy.fj_per_bit", total)]
+    print(f"worst key {key}: {total:.3f} fJ per bit")
+
+    # STORAGE-NODE KICK
+    print(f"{'corner':>8} {'word':>5} {'VGND mV':>8} {'above VSS':>10} {'above VGND':>11}")
+    for corner in COLUMN_KICK_CORNERS:
+        senses = [runs[f"column_kick_{corner}_key{sense}"] for sense in (0, 1)]
+        for run in senses:
+            require(run, "column.kick.missed_words", len(WORDS))
+        for word in WORDS:
+            figures = {name: max(run.get(f"column.kick.word{word}.{name}") for run in senses)
+                       for name in ("vgnd_mv", "above_vss_mv", "above_vgnd_mv")}
+            rows += [(f"column.kick.{corner}.word{word}.{name}", value) for name, value in figures.items()]
+            print(f"{corner:>8} {word:5d} {figures['vgnd_mv']:8.1f} {figures['above_vss_mv']:10.1f}"
+                  f" {figures['above_vgnd_mv']:11.1f}")
+
+    # HALVED COMPARE DEVICES
+    print(f"{'attempt':>8} {'corner':>8} {'unhalved':>9} {'halved':>7} {'delay ns':>9} {'halved ns':>10}"
+          f" {'change %':>9} {'E_ML fJ':>8} {'halved fJ':>10}")
+    for attempt, (unhalved, halved) in HALVED_ATTEMPTS.items():
+        for corner in COLUMN_HALVED_CORNERS:
+            (clean, clean_energy), (slow, slow_energy) = delay(unhalved, corner), delay(halved, corner)
+            change = 100 * (slow / clean - 1)
+            prefix = f"column.halved.{attempt}.{corner}"
+            rows += [(f"{prefix}.unhalved_delay_ns", clean), (f"{prefix}.halved_delay_ns", slow),
+                     (f"{prefix}.change_pct", change),
+                     (f"{prefix}.unhalved_ml_energy_fj_per_bit", clean_energy),
+                     (f"{prefix}.halved_ml_energy_fj_per_bit", slow_energy)]
+            print(f"{attempt:>8} {corner:>8} {size_tag(unhalved):>9} {size_tag(halved):>7} {clean:9.3f}"
+                  f" {slow:10.3f} {change:9.1f} {clean_energy:8.3f} {slow_energy:10.3f}")
+
+    rows.append(("column.lost_states", sum(job.get("column.lost_states") for job in done)))
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    write_results("column", rows)
+
+
 STUDIES = {"segment": study_segment, "halved": study_halved, "cell": study_cell,
            "storage": study_storage, "mismatch": study_mismatch,
-           "review": study_review}
+           "review": study_review, "column": study_column}
 
 
 def main(argv=None):

@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tincup import floorplan
-from tincup.cells import bit, compare, store
+from tincup import floorplan, tech
+from tincup.cells import bit, compare, store, tile
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["tincup_store", "tincup_compare", "tincup_bit", "tincup_tap"]
@@ -17,7 +17,7 @@ PORTS = {
     "tincup_bit": "BL1 BL1B BL2 BL2B WL SL SLB ML VDD VGND VSS",
     "tincup_tap": "VDD VSS",
 }
-TEXT_LAYERS = {(8, 25), (10, 25), (30, 25)}
+TEXT_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25)}
 BOUNDARY = (189, 4)
 
 
@@ -39,9 +39,33 @@ def read(path, name):
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    result = build(folder, f"cells={' '.join(CELLS)}")
+    result = build(folder, f"cells={' '.join(CELLS + ['tincup_tile'])}")
     assert result.returncode == 0, result.stderr
     return folder
+
+
+METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+
+
+def label_nets(path, name):
+    """The metal net under each top-cell label, as a cluster id, connected through the metals and vias only."""
+    layout, cell = read(path, name)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {metal: extractor.make_layer(layout.layer(*tech.LAYERS[metal]), metal) for metal in METALS}
+    for lower, upper in zip(METALS, METALS[1:]):
+        extractor.connect(layers[lower])
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(layers[METALS[-1]])
+    extractor.extract_netlist()
+    nets = {}
+    for metal, (number, datatype) in LABELS.items():
+        for shape in cell.shapes(layout.layer(number, datatype)).each(db.Shapes.STexts):
+            point = shape.text.trans.disp.to_dtype(layout.dbu)
+            net = extractor.probe_net(layers[metal], point)
+            assert net is not None, f"label {shape.text.string} sits on no {metal}"
+            nets.setdefault(shape.text.string, set()).add(net.cluster_id)
+    return nets
 
 
 # PITCH AND PORTS
@@ -150,3 +174,24 @@ def test_every_shape_is_on_the_manufacturing_grid(built, name):
             if any(value % 5 for value in (box.left, box.bottom, box.right, box.top)):
                 off.append((layout.get_info(index).to_s(), box.to_s()))
     assert not off, off[:5]
+
+
+# TWO-WORD TILE (design review DR13)
+def test_each_word_of_the_tile_has_its_own_virtual_ground(built):
+    nets = label_nets(built / "tincup_tile.gds", "tincup_tile")
+    assert len(nets["VGND0"]) == 1 and len(nets["VGND1"]) == 1
+    assert nets["VGND0"] != nets["VGND1"]
+
+
+def test_word_nets_of_the_tile_stay_apart_and_column_nets_join(built):
+    nets = label_nets(built / "tincup_tile.gds", "tincup_tile")
+    assert nets["ML0"] != nets["ML1"] and nets["WL0"].isdisjoint(nets["WL1"])
+    for column in range(tile.BITS):
+        assert len(nets[f"BL1_{column}"]) == 1 and len(nets[f"SL{column}"]) == 1
+    assert len(nets["VDD"]) == 3 and len(nets["VSS"]) == 4  # rails that the level above joins
+
+
+def test_tile_places_odd_words_mirrored(built):
+    layout, cell = read(built / "tincup_tile.gds", "tincup_tile")
+    placed = sorted((instance.trans.disp.y, instance.trans.is_mirror()) for instance in cell.each_inst())
+    assert placed == [(0, False)] * tile.BITS + [(2 * bit.height(), True)] * tile.BITS

@@ -189,7 +189,8 @@ def test_capacitance_table_sums_each_net():
     captable = script("captable")
     pairs = captable.couplings(case("inverter_pair.renamed.spice"))
     assert captable.totals(pairs)["MID"] == pytest.approx(0.375)
-    assert captable.farads("1.5e-15") == pytest.approx(1.5e-15)
+    assert captable.number("1.5e-15") == pytest.approx(1.5e-15)
+    assert captable.number("0.25f") == pytest.approx(2.5e-16)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -203,7 +204,7 @@ def test_capacitance_table_lists_the_largest_first(order):
 
 def test_capacitance_table_refuses_a_garbled_value():
     captable = script("captable")
-    with pytest.raises(NetlistError, match="capacitance"):
+    with pytest.raises(NetlistError, match="SPICE value"):
         captable.couplings(".subckt t A B\nC1 A B lots\n.ends\n")
 
 
@@ -220,14 +221,14 @@ def test_hand_sidewall_matches_the_doc():
     assert sidewall_ff(0.26, 7.4, 0.92) == pytest.approx(0.57, abs=0.005)
 
 
-def test_search_line_coupling_agrees_with_the_hand_figure():
+def test_bit_line_coupling_agrees_with_the_hand_figure():
     from tincup import floorplan
     from tincup.cells import bit
 
     captable = script("captable")
-    gap = abs(floorplan.TRACKS["SL"] - floorplan.TRACKS["VGND"]) / 1000 - 0.2
+    gap = abs(floorplan.TRACKS["BL1"] - floorplan.TRACKS["BL2B"]) / 1000 - 0.2
     length = bit.height() / 1000
     low, high = sidewall_ff(gap, length, 0.50), sidewall_ff(gap, length, 0.92)
-    extracted = captable.couplings((PEX / "tincup_bit.spice").read_text())[("SL", "VGND")]
+    extracted = captable.couplings((PEX / "tincup_bit.spice").read_text())[("BL1", "BL2B")]
     # Fringe that the formula leaves out adds to it, but a doubled or halved sidewall falls outside.
     assert 0.8 * low < extracted < 1.5 * high

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -200,3 +201,26 @@ def test_writes_only_build(tmp_path):
     assert added == {Path("build"), Path("build/schematic"),
                      Path("build/schematic/tincup_compare.spice")}
     assert not any(home.iterdir())
+
+
+# TWO-WORD TILE
+def test_tile_schematic_is_the_one_its_writer_makes(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "tile_schematic.py"), str(tmp_path / "tile.sch")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "tile.sch").read_text() == (ROOT / "xschem" / "tincup_tile.sch").read_text()
+
+
+def test_tile_netlist_joins_each_word_and_column(tmp_path):
+    from tincup.spice import split_instance, subcircuits
+
+    result = run_netlist("-o", str(tmp_path), "tincup_tile")
+    assert result.returncode == 0, result.stderr
+    tile = subcircuits((tmp_path / "tincup_tile.spice").read_text())["tincup_tile"]
+    bits = {words.split()[0]: split_instance(words.split()[1:]) for words in tile.lines}
+    assert len(bits) == 12 and all(model == "tincup_bit" for _, model, _ in bits.values())
+    for word in range(2):
+        for column in range(6):
+            nets, _, _ = bits[f"xw{word}b{column}"]
+            assert nets == [f"BL1_{column}", f"BL1B_{column}", f"BL2_{column}", f"BL2B_{column}", f"WL{word}",
+                            f"SL{column}", f"SLB{column}", f"ML{word}", "VDD", f"VGND{word}", "VSS"]

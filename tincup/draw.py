@@ -1,5 +1,3 @@
-"""Drawing helpers shared by the generators: kit devices, boxes, contacts, vias, ties and pins."""
-
 import dataclasses
 import re
 
@@ -140,6 +138,11 @@ class Canvas:
         """Via2 on a Metal2 pad of the minimum area, under a horizontal Metal3 wire that the caller draws."""
         self.centred("Via2", x, y, tech.VIA, tech.VIA)
         return self.centred("Metal2", x, y, 300, 480)
+
+    def via3(self, x, y):
+        """Via3 on a Metal3 pad of the minimum area, under a vertical Metal4 wire that the caller draws."""
+        self.centred("Via3", x, y, tech.VIA, tech.VIA)
+        return self.centred("Metal3", x, y, 480, 300)
 
     # TIES
     def tie(self, kind, x0, x1, y):

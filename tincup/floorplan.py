@@ -1,6 +1,6 @@
-"""The bit column's pitch and its vertical Metal2 tracks, shared by every bit-column cell."""
-
 # VERTICAL METAL2 TRACKS, FROM THE COLUMN'S CENTRE (nm)
+# The search lines use their Metal2 slots only for the via stacks down to their gates, and VGND
+# runs on Metal2 only inside the bit.
 TRACKS = {
     "BL1": -1890,
     "BL2B": -1430,
@@ -13,7 +13,12 @@ TRACKS = {
     "BL2": 1890,
 }
 
-# Search lines sit 460 nm from their neighbours, 50 nm more than the Metal2 minimum pitch.
+# SEARCH LINES ON METAL4
+# They stand 2.4 um apart, and 1.84 um from the next column's, between the storage-node and
+# bit-line tracks below, so they couple to neither each other nor a storage node.
+SEARCH_LAYER = "Metal4"
+SEARCH = {"SLB": -1200, "SL": 1200}
+
 COLUMN_WIDTH = 2 * 1890 + 460
 CENTRE = COLUMN_WIDTH // 2
 
@@ -32,3 +37,7 @@ SIZES = {
 
 def track(name):
     return CENTRE + TRACKS[name]
+
+
+def search(name):
+    return CENTRE + SEARCH[name]

@@ -1,7 +1,10 @@
+import re
 from dataclasses import dataclass, field
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICE_PARAMETERS = ("w", "l", "m")
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?")
 
 
 class NetlistError(ValueError):
@@ -13,6 +16,14 @@ class Subcircuit:
     name: str
     ports: list
     lines: list = field(default_factory=list)
+
+
+def number(text):
+    """A SPICE value such as 0.25f, 1.5e-15 or 2meg."""
+    match = VALUE.fullmatch(text.lower())
+    if not match:
+        raise NetlistError(f"cannot read {text!r} as a SPICE value")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
 
 
 def logical_lines(text):

@@ -1,5 +1,3 @@
-"""Layers and design rules of IHP SG13G2 that the generators draw with, in nm."""
-
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 GRID = 5
@@ -21,6 +19,10 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }

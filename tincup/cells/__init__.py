@@ -1,3 +1,3 @@
-from . import bit, compare, store, tap
+from . import bit, compare, store, tap, tile
 
-GENERATORS = {module.NAME: module for module in (store, compare, bit, tap)}
+GENERATORS = {module.NAME: module for module in (store, compare, bit, tap, tile)}

@@ -1,7 +1,5 @@
-"""tincup_bit: the 16T cell, tiled from two storage halves and one compare stack by abutment."""
-
 from ..draw import Canvas, db
-from ..floorplan import COLUMN_WIDTH, SIZES, track
+from ..floorplan import COLUMN_WIDTH, SEARCH_LAYER, SIZES, search, track
 from . import compare, store
 
 NAME = "tincup_bit"
@@ -27,16 +25,19 @@ def build(layout, sizes=SIZES, name=NAME, parts=None):
 
     # COLUMN TRACKS
     top = height(sizes)
-    lines = {net: canvas.vertical("Metal2", track(net), 0, top) for net in ("BL1", "BL1B", "BL2", "BL2B", "SL", "SLB", "VGND")}
+    lines = {net: ("Metal2", canvas.vertical("Metal2", track(net), 0, top)) for net in ("BL1", "BL1B", "BL2", "BL2B")}
+    lines.update({net: (SEARCH_LAYER, canvas.vertical(SEARCH_LAYER, search(net), 0, top)) for net in ("SL", "SLB")})
 
     # PORTS
-    for net, box in lines.items():
-        canvas.pin("Metal2", net, box)
+    for net, (layer, box) in lines.items():
+        canvas.pin(layer, net, box)
     lower, middle = store.geometry(sizes)["height"], compare.geometry(sizes)["height"]
+    y = lower - store.GROUND_LINE
+    canvas.pin("Metal3", "VGND", (0, y - 145, COLUMN_WIDTH, y + 145))
     for y in (lower - store.WORD_LINE, lower + middle + store.WORD_LINE):
         canvas.pin("Metal3", "WL", (0, y - 145, COLUMN_WIDTH, y + 145))
     y = lower + compare.MATCH_LINE
-    canvas.pin("Metal3", "ML", (0, y - 145, COLUMN_WIDTH, y + 145))
+    canvas.pin("Metal3", "ML", (0, y - 100, COLUMN_WIDTH, y + 100))
     for y in (0, top):
         canvas.pin("Metal1", "VDD", (0, y - 150, COLUMN_WIDTH, y + 150))
     for y in (lower, lower + middle):

@@ -1,8 +1,6 @@
-"""tincup_compare: the 4T compare stack of the bit, drawn with its own substrate ties."""
-
 from .. import tech
 from ..draw import Canvas
-from ..floorplan import CENTRE, COLUMN_WIDTH, SIZES, track
+from ..floorplan import CENTRE, COLUMN_WIDTH, SEARCH_LAYER, SIZES, search, track
 
 NAME = "tincup_compare"
 
@@ -38,7 +36,7 @@ def build(layout, sizes=SIZES, name=NAME):
         canvas.centred("Metal1", inner, strip, 320, 2 * half)  # the Metal1 minimum area on the stack's middle node
     ground = canvas.vertical("Metal2", CENTRE, 0, height)
 
-    # GATE CONTACTS AND SEARCH-LINE TRACKS
+    # GATE CONTACTS
     metal = {}
     for device, name in zip(devices, names):
         canvas.poly_contact(device.gate, gates)
@@ -46,21 +44,28 @@ def build(layout, sizes=SIZES, name=NAME):
         via = track(name)
         canvas.box("Metal1", min(device.gate, via) - 150, gates - 155, max(device.gate, via) + 150, gates + 155)  # Metal1 minimum area
         canvas.via1(via, gates)
-    metal["SLB"] = canvas.vertical("Metal2", track("SLB"), 0, height)
-    metal["SL"] = canvas.vertical("Metal2", track("SL"), 0, height)
     metal["D1"] = canvas.vertical("Metal2", track("D1"), gates - 145, height, 250)  # wide enough for the Metal2 minimum area
     metal["D2"] = canvas.vertical("Metal2", track("D2"), 0, gates + 145)
 
+    # SEARCH LINES
+    for name in ("SLB", "SL"):
+        low, high = sorted((track(name), search(name)))
+        canvas.via2(track(name), gates)
+        canvas.box("Metal3", low - 240, gates - 150, high + 240, gates + 150)
+        canvas.via3(search(name), gates)
+        metal[name] = canvas.vertical(SEARCH_LAYER, search(name), 0, height)
+
     # MATCH LINE
+    # Each end of the stack climbs to Metal3 on its own side, where the search lines' Metal2 slots are
+    # free below the gate row, so no Metal1 runs the length of the substrate rail.
     ends = devices[0].contacts[0], devices[3].contacts[1]
-    via = track("D1")
-    for x in ends:
+    vias = track("D1"), track("SL")
+    for x, via in zip(ends, vias):
         canvas.box("Metal1", x - 80, MATCH_LINE, x + 80, strip)
-    canvas.box("Metal1", ends[0] - 80, MATCH_LINE - 80, ends[1] + 80, MATCH_LINE + 80)
-    canvas.box("Metal1", ends[0] - 80, MATCH_LINE - 105, via + 145, MATCH_LINE + 105)
-    canvas.via1(via, MATCH_LINE)
-    canvas.via2(via, MATCH_LINE)
-    match_line = canvas.box("Metal3", 0, MATCH_LINE - 145, width, MATCH_LINE + 145)
+        canvas.box("Metal1", min(x - 80, via - 145), MATCH_LINE - 105, max(x + 80, via + 145), MATCH_LINE + 105)
+        canvas.via1(via, MATCH_LINE)
+        canvas.via2(via, MATCH_LINE)
+    match_line = canvas.box("Metal3", 0, MATCH_LINE - 100, width, MATCH_LINE + 100)  # minimum width, for the least load
 
     # SUBSTRATE TIES
     lower = canvas.tie("ptap", 0, width, 0)
@@ -68,7 +73,9 @@ def build(layout, sizes=SIZES, name=NAME):
 
     # PORTS
     canvas.pin("Metal3", "ML", match_line)
-    for name in ("SL", "SLB", "D1", "D2"):
+    for name in ("SL", "SLB"):
+        canvas.pin(SEARCH_LAYER, name, metal[name])
+    for name in ("D1", "D2"):
         canvas.pin("Metal2", name, metal[name])
     canvas.pin("Metal2", "VGND", ground)
     canvas.pin("Metal1", "VSS", lower)

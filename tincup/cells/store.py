@@ -1,5 +1,3 @@
-"""tincup_store: one 6T storage half of the bit, drawn with its own ties."""
-
 from .. import tech
 from ..draw import Canvas
 from ..floorplan import CENTRE, COLUMN_WIDTH, INVERTER_GATE, SIZES, track
@@ -8,6 +6,7 @@ NAME = "tincup_store"
 
 # Rows above the cell's lower edge (nm)
 WORD_LINE = 435  # word-line contacts, clear of the substrate rail by one via pad
+GROUND_LINE = 2000  # Metal3 VGND over the PMOS pair, far from the word line and the match line
 
 
 def geometry(sizes=SIZES):
@@ -107,8 +106,12 @@ def build(layout, sizes=SIZES, name=NAME):
     bit_lines = [canvas.vertical("Metal2", track(name), 0, height) for name in ("BL1", "BL1B")]
 
     # VIRTUAL GROUND
+    # VGND climbs to its own Metal3 line and stops short of the well edge, so abutted words keep
+    # their virtual grounds apart.
     canvas.via1(CENTRE, strip)
-    ground = canvas.vertical("Metal2", CENTRE, 0, height)
+    canvas.vertical("Metal2", CENTRE, 0, GROUND_LINE + 240)
+    canvas.via2(CENTRE, GROUND_LINE)
+    ground = canvas.box("Metal3", 0, GROUND_LINE - 145, width, GROUND_LINE + 145)
 
     # SUPPLIES
     substrate = canvas.tie("ptap", 0, width, 0)
@@ -122,7 +125,7 @@ def build(layout, sizes=SIZES, name=NAME):
     canvas.pin("Metal1", "D", (node - 80, strip + half, node + 80, first - 80))
     canvas.pin("Metal1", "DB", (node_bar - 80, first + 80, node_bar + 80, second - 80))
     canvas.pin("Metal1", "VDD", well)
-    canvas.pin("Metal2", "VGND", ground)
+    canvas.pin("Metal3", "VGND", ground)
     canvas.pin("Metal1", "VSS", substrate)
     canvas.boundary(width, height)
     return canvas.cell

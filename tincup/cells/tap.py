@@ -1,5 +1,3 @@
-"""tincup_tap: a well-tap column of the bit's pitch and height, which ties the rails of a word row to vertical straps."""
-
 from .. import tech
 from ..draw import Canvas
 from ..floorplan import COLUMN_WIDTH, SIZES, track
@@ -21,6 +19,13 @@ def build(layout, sizes=SIZES, name=NAME):
     extra = 150 + tech.NWELL_TAP_ENCLOSURE
     canvas.box("NWell", 0, -extra, width, well)
     canvas.box("NWell", 0, top - well, width, top + extra)
+
+    # WORD-ROW WIRES
+    # The word lines, the match line and VGND cross the tap column on Metal3 at the bit's heights.
+    heights = [(lower - store.WORD_LINE, 145), (lower + middle + store.WORD_LINE, 145), (lower + compare.MATCH_LINE, 100),
+               (lower - store.GROUND_LINE, 145), (lower + middle + store.GROUND_LINE, 145)]
+    for y, half in heights:
+        canvas.box("Metal3", 0, y - half, width, y + half)
 
     # STRAPS
     for net, x in (("VDD", track("BL1")), ("VSS", track("BL2"))):

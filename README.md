@@ -34,10 +34,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Folder | Contents |
 |---|---|
 | `tincup/` | drawing helpers (`draw.py`), the kit's layers and rules (`tech.py`), the bit column's pitch, tracks and device sizes (`floorplan.py`) |
-| `tincup/cells/` | one generator for each cell, and the tiler of the bit |
+| `tincup/cells/` | one generator for each cell, and the tilers of the bit and the two-word tile |
 | `xschem/` | schematics and symbols |
 | `sizing/` | the sizing study's decks and runner |
-| `scripts/` | the layout build, xschem netlisting, the extraction flow (`pex.py`) and the capacitance table |
+| `scripts/` | the layout build, xschem netlisting, the extraction flow (`pex.py`), the capacitance table and the tile's schematic writer |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the sizing, layout and extraction notes, and the design review's findings with the test or run that covers each |
 | `tests/` | pytest cases |
@@ -55,6 +55,7 @@ Every listed cell is signed off on its KLayout-PEX 2.5D extraction, not on the s
 | tincup_store | 6T storage half with its own ties | alone |
 | tincup_compare | 4T compare stack with its own substrate ties | alone |
 | tincup_bit | 16T cell, two storage halves and one compare stack tiled by abutment | alone |
+| tincup_tile | two mirrored words of six bits, the sizing study's extracted column | alone |
 | tincup_tap | well-tap column of the bit's pitch and height | not yet, since a cell with no device fails LVS alone |
 
-The bit is 4.24 um wide and 7.4 um high between its boundaries. Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
+The bit is 4.24 um wide and 7.4 um high between its boundaries. Bit lines run on Metal2, search lines on Metal4, and the word line, match line and VGND on Metal3, with VGND kept inside its word (doc/layout.rst). Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
