@@ -1,5 +1,5 @@
-CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile
-SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile
+CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile tincup_precharge tincup_sldriver
+SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver
 PYTHON ?= python3
 PYTHON312 ?= env PYENV_VERSION=3.12.1 python3.12
 JOBS ?= 2
@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic pex captable signoff sizing test check-env clean
+.PHONY: all gds schematic pex captable signoff sizing datasheets test check-env clean
 
 all: signoff
 
@@ -45,9 +45,13 @@ signoff: pex
 sizing: check-env
 	$(MAKE) -C sizing
 
+datasheets: schematic
+	bash scripts/datasheets.sh -j $(JOBS)
+
 test: pex
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) sizing
+	$(MAKE) datasheets
 	signoff run signoff/tincup_cells.toml
 
 clean:

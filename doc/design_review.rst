@@ -38,7 +38,10 @@ First review
        stack, 0.81 fJ per bit at tt before wiring (``python3 sizing/run.py
        segment``, run by ``make test``). On the extracted tile, ML and SL
        come to 5.27 fJ per bit at tt (``python3 sizing/run.py column``).
-       The full table comes with the periphery.
+       With the extracted precharge cell and driver the table comes to
+       7.36 fJ per bit, and 7.98 fJ with a 0.62 fJ allowance for the block's
+       wiring, against the 8 fJ row (``python3 sizing/run.py periphery``).
+       The block's energy testbench must confirm the thin margin.
    * - DR3
      - high
      - The narrow-width effect hides a halved compare width, and 0.075 um
@@ -52,7 +55,13 @@ First review
      - medium
      - A fourfold keeper slows the miss but does not stop it.
      - Keeper sized by a written rule, length fixed before layout.
-     - The precharge cell (tincup_precharge).
+     - ``python3 sizing/run.py periphery`` (run by ``make test``) writes the
+       keeper rule at ff_hot over a 100 ns evaluate phase. The 0.15/1.0 um
+       keeper carries 1.6 uA at 0.9 VDD against 33 nA of leakage and
+       coupling, a margin of 48. The fourfold copy slows the miss at ss_cold
+       from 0.83 to 1.47 ns (+78%), within 1.5 ns, so the fault
+       (``tincup:faults:keeper_widened``) is aimed at the datasheet's own
+       delay row at ss_cold when the block is built.
    * - DR5
      - medium
      - With the diode deleted the retention SNM lands on the 60 mV limit.
@@ -63,7 +72,12 @@ First review
      - medium
      - The sense PMOS's leakage takes the retention margin.
      - Sense trip set by a long NMOS, sense PMOS near minimum.
-     - The precharge cell and the footer.
+     - The precharge cell's sense PMOS is 0.15/0.13 um. The study found that
+       a 0.13 um sense NMOS trips higher than a long one at the cold
+       corners, so the NMOS is 0.15/0.13 um (doc/sizing.rst). With a
+       sketched footer, the segment with its extracted periphery draws 40.1%
+       of the ungated current at tt_hot (all X) against the 50% row
+       (``python3 sizing/run.py periphery``). The footer is sized on it.
    * - DR7
      - high
      - KLayout-PEX names nets apart from the schematic, so probes of inner
@@ -82,7 +96,11 @@ First review
      - medium
      - A key that changes at the precharge edge glitches a search line.
      - Separate EVAL strobe with setup and hold of SK and SM.
-     - The search-line driver (tincup_sldriver).
+     - tincup_sldriver raises SL only with EVAL, and ``python3 sizing/run.py
+       periphery`` measures its setup and hold at every corner: at most
+       49 ps of setup (ss_hot) and no hold (at most -69 ps). The segment
+       testbench changes the key from its complement at the setup limit and
+       counted no false miss at ff_hot or fs_hot.
    * - DR9
      - medium
      - A one-cycle energy window leaves out the match-line recharge.

@@ -125,3 +125,55 @@ The well-tap column (tincup_tap) has the bit's pitch and height. It repeats
 the bit's ties on its rails and joins them to a VDD and a VSS strap on
 Metal2, and carries the word lines, the match line and VGND across on
 Metal3.
+
+Match-line periphery
+--------------------
+
+The precharge cell (tincup_precharge) sits in the word row right of a
+segment's last bit and has the word pitch, 7.40 um, as its height. It is
+4.04 um wide at the chosen sizes. Its rails are those of the bit: well-tie
+VDD rails at 0 and 7.40 um, substrate-tie VSS rails at 2.78 and 4.62 um,
+joined by a Metal1 strap on the edge track. The two VDD rails are left to
+the level above, as in the bit, because a Metal2 strap beside the PREB track
+had put 1.0 fF of coupling on PREB.
+
+========  ========  ====================================================
+Port      Layer     Where
+========  ========  ====================================================
+ML        Metal3    0.20 um wide at y = 3.215 um, from the left edge
+MISS      Metal3    0.20 um wide at y = 4.00 um, to the right edge
+PREB      Metal2    full-height track at x = 0.62 um, joined by abutment
+                    into the vertical PREB wire of the block
+VDD, VSS  Metal1    the rails
+========  ========  ====================================================
+
+The PMOS devices (precharge, keeper, sense) stand in the lower NWell row and
+the sense NMOS between the substrate rails. The two word-line tracks stay
+free of other Metal3 from edge to edge, and the generator draws the
+word-line pieces through the cell when the word tiler asks for them
+(``word_lines=True``). Drawn in the cell alone they would be floating nets,
+which the extraction's renaming refuses.
+
+Search-line driver
+------------------
+
+The search-line driver (tincup_sldriver) is a bit-column cell, 4.24 um wide
+and 6.85 um high at the chosen sizes, placed under each bit column at the
+block's lower edge. From the bottom up it holds the VSS rail, the output and
+input-inverter NMOS row, the NAND NMOS strip, the well edge, the NAND PMOS
+strip, the output and input-inverter PMOS row and the VDD rail. Each output
+device is two fingers. EVAL is the lowest device of both NAND stacks, so one
+contact serves both EVAL gates.
+
+========  ========  ====================================================
+Port      Layer     Where
+========  ========  ====================================================
+SL, SLB   Metal4    at the search-line positions, to the top edge
+EVAL      Metal3    y = 3.215 to 3.415 um, edge to edge
+SK        Metal2    x = 3.14 um, from the lower edge
+SM        Metal2    x = 1.10 um, from the lower edge
+VDD, VSS  Metal1    top and bottom rails
+========  ========  ====================================================
+
+The four bit-line tracks are kept free of Metal2 from edge to edge, so the
+bit lines can pass down to the write driver below.

@@ -704,3 +704,513 @@ miss 37% faster at ss_cold than one finger for 12% more ML energy, because
 the narrow-width effect applies per finger. The junctions of that copy are
 those of one finger, so a drawn two-finger stack needs its own extraction
 before the compare width is reconsidered on it.
+
+Match-line periphery and search-line driver
+-------------------------------------------
+
+Each segment has one ``tincup_precharge`` cell and each bit column one
+``tincup_sldriver``. Their device sizes are the roles of
+``tincup.floorplan.SIZES``, which both the layouts and the periphery study
+read.
+
+====================  ==============================  ========================
+Cell                  Ports                           Devices
+====================  ==============================  ========================
+``tincup_precharge``  ML PREB MISS VDD VSS            precharge PMOS (ML, PREB,
+                                                      VDD), keeper PMOS (ML,
+                                                      MISS, VDD), sense
+                                                      inverter ML to MISS
+``tincup_sldriver``   EVAL SK SM SL SLB VDD VSS       inverters SK to SKB and
+                                                      SM to SMB,
+                                                      NAND3(EVAL, SK, SMB) and
+                                                      NAND3(EVAL, SKB, SMB),
+                                                      each with an output
+                                                      inverter to SL or SLB
+====================  ==============================  ========================
+
+The NAND stacks are drawn as in ``xschem/tincup_sldriver.sch``, with SK (or
+SMB) next to the output and EVAL at the foot.
+
+Sizes
+~~~~~
+
+==============  ============  ==============
+Role            Size (um)     Fingers
+==============  ============  ==============
+precharge       0.30/0.13     1
+keeper          0.15/1.00     1
+sense_p         0.15/0.13     1
+sense_n         0.15/0.13     1
+driver_p        0.30/0.13     2 of 0.15
+driver_n        0.30/0.13     2 of 0.15
+nand_p          0.15/0.13     1
+nand_n          0.15/0.13     1
+inverter_p      0.15/0.13     1
+inverter_n      0.15/0.13     1
+==============  ============  ==============
+
+The output stage of the driver is 0.3/0.3 um in two fingers each, which
+keeps the block under 8 fJ per bit (see "Search energy"). The keeper length
+was fixed before layout (DR4), and the sense NMOS is of minimum length (see
+"Sense").
+
+Study and run
+~~~~~~~~~~~~~
+
+The study simulates the extracted cells ``build/pex/tincup_precharge.spice``
+and ``build/pex/tincup_sldriver.spice`` (``make pex``). It fails unless
+every role of an extraction carries its size in SIZES, with the fingers of
+a role summed, because the extraction is otherwise older than the table.
+Without an extraction it falls back on the schematic-level copies
+``sizing/periphery_precharge.spice`` and ``sizing/periphery_sldriver.spice``.
+A size given on the command line (``--size driver_n=150,130``, in nm) is
+applied to a copy of the extraction in ``build/sizing/periphery``. In the
+copy, the parallel fingers of a device share the new width, fingers are
+dropped where one would fall below 0.15 um, and the junction areas scale
+with the finger width. The perimeters and the wire stay as drawn. The
+candidates below are copies made the same way.
+
+Every figure in this section comes from the final run, ``make -C sizing``,
+on the extracted cells at the sizes above. Its printed output is kept in
+``build/sizing/make_sizing_output.txt``, of which the periphery study is the
+last part, and its figures in ``build/sizing/periphery.txt``. The study
+alone runs with ``python3 sizing/run.py periphery`` on the same cells. The
+run printed both cells as extracted netlists with nothing resized
+(``periphery.extracted.CELL = 1`` and ``periphery.resized.CELL = 0``). The
+study writes ``periphery.txt`` only when none of its checks fails, and the
+run wrote it. Where the text gives a difference or a ratio of printed
+figures, it says so. No other figure was worked out by hand.
+
+Benches
+~~~~~~~
+
+=============================  ==================================================
+Bench                          Measures
+=============================  ==================================================
+``periphery_tile.spice``       tile instance and ``.ic`` of every storage node
+``periphery_load.spice``       the line load of the words beyond the tile
+``periphery_trip.spice``       sense trip point, cell and candidate NMOS lengths
+``periphery_keeper.spice``     ML leakage, coupling charge, keeper current and a
+                               matching ML over the longest evaluate phase
+``periphery_segment.spice``    one-bit miss through the driver, line edges,
+                               precharge from 0 V and false misses
+``periphery_timing.spice``     setup and hold trials of the driver
+``periphery_leakage.spice``    static current in retention and with VGND tied
+``periphery_energy.spice``     energy terms of two cycles
+``periphery_charge.spice``     device capacitance of the tile's ML and lines
+``periphery_devcap.spice``     gate and drain capacitance per um of width
+=============================  ==================================================
+
+The extended segment is the extracted tile with one precharge cell per word
+(1 fF on MISS for the match-gate input and its wire) and the driver on
+column 0, whose miss is farthest from the sense. The tile holds two of the
+16 words on each search line. The other 14 are modelled per line by the
+tile's own extracted wire per word (the line's capacitors in the tile, half
+each) and one search-device gate per word, drawn as a single device of 14
+fingers of 0.15 um with source and drain at VSS. Columns 1 to 5 are driven
+by ideal 50 ps edges. Every bench that holds the tile sets all 48 storage
+nodes with ``.ic`` and prints ``periphery.lost_states``, and a run whose
+count is not 0 fails. The driver-only and device benches hold no storage
+node and print 0. The run recorded ``periphery.lost_states = 0``.
+
+The segment and energy benches run the same cycle. PREB is low for 1.0 ns,
+EVAL rises 0.2 ns after PREB rises and stays high for 2.0 ns, and EVAL
+falls 0.8 ns before PREB falls, so a cycle takes 4.0 ns. The one-bit miss
+must come while EVAL is high, and a matching word must stay matched from
+PREB rising to PREB falling.
+
+Keeper
+~~~~~~
+
+The rule is written for a word that matches in all six bits at ff_hot, so
+each of its twelve stacks has one device off. At ML = 0.9 VDD, the keeper
+must carry at least twice what ML loses there over the longest evaluate
+phase that the datasheet quotes, which we set at 100 ns:
+
+   I_keeper(0.9 VDD) >= 2 (I_leak(0.9 VDD) + Q_couple / 100 ns)
+
+* I_leak is the current that a source holding ML at the level delivers to
+  the tile, with the lines at the key, after the middle nodes settle. It is
+  the larger of keys 111111 and 000000.
+* Q_couple is the charge that the rising lines move on a held ML, less the
+  leakage over the same interval. The lines push ML up (the charge goes
+  into the source), and the rule counts its size as a loss all the same.
+* I_keeper is the current that the cell delivers into the held ML.
+
+==============================  ======================
+Figure (ff_hot)                 Value
+==============================  ======================
+I_leak at VDD                   25.2 nA
+I_leak at 0.9 VDD               26.1 nA
+Q_couple                        0.733 fC
+Demand (I_leak + Q/100 ns)      33.4 nA
+I_keeper, 0.15/1.0 um           1611 nA
+Margin (rule: at least 2)       48.2
+I_keeper, L = 0.5 um            3262 nA (margin 97.6)
+I_keeper, L = 2.0 um            801 nA (margin 24.0)
+==============================  ======================
+
+In the same run, word 1 is precharged once and then evaluates for 100 ns
+with only its keeper. Its ML stayed at or above 0.9978 VDD, and MISS peaked
+at 0.0031 VDD. Every length meets the rule with a margin of 24 or more, so
+the rule does not set the length. Of 0.5, 1.0 and 2.0 um, the 1.0 um keeper gives the
+shortest miss in the candidate table (0.834 ns from SL, against 0.867 and
+0.877 ns). The 0.5 um keeper fights the falling ML harder, and the 2.0 um
+keeper puts more gate on MISS and more channel charge on the supply.
+
+Sense
+~~~~~
+
+DR6 asks for a trip point set high by a long-channel NMOS with a
+near-minimum PMOS. The PMOS is 0.15/0.13 um. In this kit, though, a long
+enough NMOS raises the trip at every corner except ss_cold and sf_cold,
+where the miss is slowest. There the minimum-length lv NMOS is the
+relatively weaker device, so the minimum length gives the highest trip of
+the four, and every extra micron of gate adds to the ML load. The table
+gives the trip point of the cell and of the candidate lengths as a fraction
+of VDD.
+
+=========  =========  =========  =========  =========  =========
+Corner     Trip (V)   L 0.13     L 0.5      L 1.0      L 2.0
+=========  =========  =========  =========  =========  =========
+tt         0.570      0.475      0.463      0.489      0.520
+ss_hot     0.514      0.476      0.448      0.469      0.496
+ss_cold    0.525      0.486      0.436      0.437      0.445
+ff_hot     0.597      0.452      0.508      0.564      0.619
+ff_cold    0.625      0.473      0.482      0.517      0.556
+sf_cold    0.572      0.529      0.494      0.506      0.525
+fs_hot     0.460      0.426      0.420      0.455      0.494
+tt_hot     0.556      0.463      0.478      0.517      0.558
+=========  =========  =========  =========  =========  =========
+
+We chose the 0.13 um NMOS, which puts the trip between 0.426 and 0.529 VDD.
+That departs from the long NMOS of DR6. A 0.5 um NMOS (candidate
+"sense_n L 0.5") slows the miss from SL to 0.872 ns, against 0.834 ns, and
+costs 0.233 fJ per bit at tt (a difference of the candidate totals). The
+PMOS stays at the minimum that DR6 sets for the retention row.
+
+One-bit miss
+~~~~~~~~~~~~
+
+Word 0 misses in bit 0 only, bits 1 to 4 match with a data device on and
+bit 5 holds X. Word 1 matches, and a MISS of word 1 above 50% between PREB
+rising and PREB falling fails the run. ML starts at 0 V, so the first
+precharge is the one from 0 V. The figures are the worse of the two key
+senses. "SL" is the driven line at the driver output, and "down" runs from
+EVAL falling (50%) to the line at 10% of VDD.
+
+=========  ========  ========  ========  ========  ========  =========
+Corner     EVAL to   SL to     EVAL to   SL rise   SL down   Precharge
+           MISS      MISS      SL        10-90%    (ps)      to 98%
+           (ns)      (ns)      (ps)      (ps)                (ns)
+=========  ========  ========  ========  ========  ========  =========
+tt         0.738     0.450     288       313       287       0.420
+ss_hot     1.344     0.835     509       546       482       0.671
+ss_cold    1.293     0.826     467       451       434       0.611
+ff_hot     0.557     0.327     230       268       239       0.318
+ff_cold    0.479     0.281     198       218       200       0.267
+sf_cold    0.938     0.596     343       313       346       0.433
+fs_hot     0.991     0.586     406       481       368       0.589
+tt_hot     0.797     0.480     318       361       316       0.452
+=========  ========  ========  ========  ========  ========  =========
+
+search_delay runs from the search-line edge to the sense output and is
+limited to 1.5 ns (``signoff/tincup_array.limits.toml``). SL to MISS is
+0.835 ns at its worst corner (ss_hot), 0.665 ns under the limit (a
+difference). EVAL to MISS, which adds the driver, is 1.344 ns at ss_hot.
+The wire of the block between the driver and the far word is modelled only
+by its capacitance, since the extraction holds no resistance.
+
+EVAL to PREB gap
+~~~~~~~~~~~~~~~~
+
+The driven line must be below 10% of VDD when PREB falls, so that no
+missing stack conducts into the precharge (DR2). The study fails if the
+line's fall ("SL down" above) at any corner is longer than the benches'
+gap, and records the longest as ``periphery.gap.needed_ps``. The run
+printed "EVAL must fall 482 ps before PREB (ss_hot); the benches use
+0.8 ns".
+
+The datasheet must quote 0.8 ns, the gap with which every figure in this
+section was simulated. It leaves 318 ps beyond the fall at ss_hot (a
+difference). No shorter gap was run apart from one energy check. With EVAL
+falling 0.1 ns before PREB, the ML term at tt reads 4.269 fJ per bit
+against 3.646 fJ, because the line is still high when the precharge starts
+and the missing stacks conduct into it.
+
+The fall starts when the NAND output rises through one 0.15 um PMOS, which
+charges the output stage's gates, the NAND's drains and their wire. Because
+EVAL sits at the foot of each stack, the two middle nodes of the NAND follow
+the output up as well. The output NMOS then empties the line. The candidate
+table (worse of ss_cold and ss_hot) shows what each part does.
+
+* A 0.3 um NAND PMOS shortens the fall from 472 to 427 ps and costs
+  0.083 fJ per bit, of which 0.045 fJ is on EVAL (differences of the
+  candidate figures).
+* The output NMOS sets most of the fall, through the narrow-width effect of
+  its fingers. One finger takes 731 ps at 0.15 um ("driver 0.3/0.15") and
+  744 ps at 0.2 um. The chosen two fingers of 0.15 um take 472 ps, and two
+  fingers of 0.3 um take 438 ps.
+* EVAL next to the output (a copy with the gates of the top and bottom
+  NMOS swapped in both stacks) shortens the fall to 451 ps and saves
+  0.052 fJ per bit, because the middle nodes then stay low.
+
+Fourfold keeper
+~~~~~~~~~~~~~~~
+
+The copy has the keeper four times as wide (0.6/1.0 um) and is otherwise
+the chosen segment. It is a copy of the extracted precharge cell with the
+keeper resized, so its ML drain junction grows with the width.
+
+=========  ========  ========  ========  =============
+Corner     Clean     Fourfold  Change    Fourfold,
+           SL to     SL to     (%)       EVAL to MISS
+           MISS      MISS                (ns)
+           (ns)      (ns)
+=========  ========  ========  ========  =============
+ss_cold    0.826     1.474     +78.4     1.941
+sf_cold    0.596     1.031     +73.1     1.374
+=========  ========  ========  ========  =============
+
+The miss came while EVAL was high at both corners. A miss that does not
+come in that window is printed as such and reads as the window length,
+which fails search_delay. At ss_cold the copy stays 0.026 ns under the
+1.5 ns of search_delay (a difference). The study aims the fault at
+search_delay only when the copy's miss is at least 10% over that limit.
+The run therefore printed "aimed at datasheet_delay at ss_cold", the corner
+where the fault slows the miss most.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+A trial drives one driver with both lines loaded by 16 words (the tile's
+wire per word and one gate each). EVAL rises at 0.5 ns and stays high for
+2.0 ns. The key or mask changes from its old state to the new one a setup
+time before EVAL rises, and back a hold time after EVAL falls, both counted
+between 50% points with 50 ps edges.
+
+=========  ===================  ===================  ================
+Case       Old (SK, SM)         New (SK, SM)         Selected line
+=========  ===================  ===================  ================
+keyrise    (0, 0)               (1, 0)               SL
+keyfall    (1, 0)               (0, 0)               SLB
+maskon     (1, 0)               (1, 1)               none
+maskoff    (1, 1)               (1, 0)               SL
+=========  ===================  ===================  ================
+
+A setup trial passes when every line but the selected one stays below 10%
+of VDD and the selected line reaches 90% of VDD no more than 10% later,
+counted from EVAL, than with a settled key. We read "reaches its level"
+that way, because a line that rises late lengthens the search. A hold
+trial passes when every other line stays below 10% and the selected line
+is still above 90% when EVAL crosses 50%. Each limit is found by bisection
+between -1000 and 320 ps, which must fail at the lower end and pass at the
+upper end, to 5 ps, and the passing end is kept. The table gives the
+largest limit of the four cases at each corner.
+
+=========  =========  ========  =========  ========
+Corner     Setup      Case      Hold       Case
+           (ps)                 (ps)
+=========  =========  ========  =========  ========
+tt         24         maskoff   -100       keyrise
+ss_hot     49         maskoff   -172       keyrise
+ss_cold    44         maskoff   -162       keyrise
+ff_hot     13         maskoff   -74        keyrise
+ff_cold    16         maskoff   -69        keyrise
+sf_cold    26         maskoff   -118       keyrise
+fs_hot     34         maskoff   -131       keyrise
+tt_hot     24         maskoff   -105       keyrise
+=========  =========  ========  =========  ========
+
+The mask sets the setup at every corner, because a mask that clears late
+holds the selected line back by the SM inverter. Every hold is negative,
+because a key that changes back shortly before EVAL falls reaches the line
+only after the driver's delay. The datasheet can quote 50 ps setup and
+0 ps hold, which cover the worst corners (49 ps at ss_hot and -69 ps at
+ff_cold).
+
+False misses
+~~~~~~~~~~~~
+
+Both words store the key in every bit, so each of the 24 stacks has one
+device off. Bit 0's key changes from its complement at that corner's setup
+limit and back at its hold limit, through the driver. A matching word
+whose MISS passes 50% of VDD between PREB rising and PREB falling counts
+as a false miss. Both key senses were run at ff_hot and fs_hot, and the
+count was 0 at both.
+
+Retention leakage
+~~~~~~~~~~~~~~~~~
+
+Both words of the tile hold the same value with their precharge cells, ML
+held by the precharge device (PREB low), the search lines low, the bit
+lines at VDD and the word lines low, at tt_hot. The footer is a sketch:
+main switch 2.0/0.13 um (ACT low), diode-connected device 0.3/0.13 um and
+stacked switch 0.3/0.13 um (RET high). The ungated segment has VGND tied to
+VSS. The bench finds the operating point with a holding element on every
+storage half, which pushes back only when the half comes within 0.1 V of
+its flipped state. The study fails if a holding element carries more than
+1 pA, and the run passed. The current is the power of every source at its
+standby level over VDD, so the sources at 0 V count nothing.
+
+=======  ==========  ==========  ===========  ==========  ========
+Stored   Retention   Tied        Periphery    VGND        Ratio
+         (nA)        (nA)        tied (nA)    (mV)        (%)
+=======  ==========  ==========  ===========  ==========  ========
+0        9.09        24.80       5.10         148.7       36.6
+1        9.09        24.80       5.10         148.7       36.6
+X        9.05        22.57       2.88         148.5       40.1
+=======  ==========  ==========  ===========  ==========  ========
+
+The retention_leakage row will judge the worst figure, 40.1%, against its
+50% limit. It is above the 35% of retention_leakage_stretch
+(``signoff/tincup_array.limits.toml``). The periphery supply draws 0.60 to
+0.63 nA in retention. With VGND tied it draws 2.88 to 5.10 nA, because it
+also feeds the leakage of ML into the stacks.
+
+Search energy
+~~~~~~~~~~~~~
+
+The energy bench has a driver on every column and both words missing in
+every bit, at tt, over the second of two cycles (DR9). The terms are:
+
+* ML: the precharge cells' supply charge from the start of the cycle to
+  EVAL rising, times VDD. Sense and keeper: the same supply for the rest of
+  the cycle.
+* SL wire and gates: the charge that passes each rising line's driver
+  output while it rises and is held, read by a 0 V source at the output.
+* SL driver: the drivers' supply charge less that line charge, from a run
+  in which both words match, so only the lines and drivers switch.
+* PREB and EVAL: ideal sources charged with VDD times what they deliver
+  from one edge before their rise to the start of their fall (DR17).
+  The window opens early because ngspice loses part of the first step of
+  an ideal edge when the window opens on it.
+
+ML, sense and PREB are per 12 tile bits. The lines, drivers and EVAL serve
+16 words, so they are per 96 bits. The hand figure is alpha C V\ :sup:`2`
+with every missing ML and every rising line switching once (DR16). C_ML is
+the tile's ML wire, the tile's device charge (``periphery_charge.spice`` on
+a copy without capacitors), the cell's ML devices and the cell's ML wire.
+C_SL is the tile's line wire scaled to 16 words and the device charge of
+the tile and the further gates. The cell devices use the gate and drain
+capacitance per um from ``periphery_devcap.spice`` (lv NMOS 1.68 fF/um gate
+at 0.13 um and 0.91 fF/um drain, lv PMOS 1.42 and 0.75 fF/um). The
+driver's figure is its output node, its NAND node and their devices, with
+the extracted wire of the nets that switch when that line rises (TRUEB and
+SL, or COMPB and SLB). EVAL adds the cell's EVAL wire. MISS and PREB add the
+precharge cell's wire on them.
+
+==================  ==========  ========  ===================================
+Term (fJ per bit)   Sim         Hand      Hand C
+==================  ==========  ========  ===================================
+ML                  3.646       3.078     12.82 fF per word
+SL wire and gates   1.761       1.731     19.23 fF per line
+SL driver           0.584       0.426     4.73 fF per column (SL side)
+Sense and keeper    0.823       0.837     3.49 fF on MISS per word
+PREB                0.377       0.311     1.30 fF per word
+EVAL                0.169       0.161     1.79 fF per column
+Cells, bit lines    0.001
+**Total**           **7.360**
+==================  ==========  ========  ===================================
+
+Key 111111, with no two coupled lines rising together, was the worse of
+111111 and 101010 (7.360 against 7.357 fJ). The study fails unless the ML
+term and the lines with their drivers (matching run) agree with the hand
+figure within 20%, and unless the ML term of the first cycle, which starts
+precharged, fails that check. The ratios were 1.184 and 1.073 for key
+111111 (1.187 and 1.066 for 101010), and the first cycle's ML ratio was
+-0.037. The ML term reads high for the reason given under the extracted
+column (ML and the raised line move against each other), and more so here
+because the precharge window also holds what the keeper and the sense draw
+while ML rises. The periphery cells' own wire makes up 1.051 fJ per bit of
+the hand figure.
+
+Block wiring is not in the bench. Its allowance is taken at the tile's
+line capacitance per um (0.1326 fF/um), with each net switching once per
+search.
+
+===============================================  ============  ==============
+Net                                              Length or C   fJ per bit
+===============================================  ============  ==============
+PREB trunk over 16 words                         118.4 um      0.118
+EVAL trunk over 12 columns                       50.88 um      0.051
+MATCH per word, 6 columns of wire and 3 drains   3.78 fF       0.454
+MISS wire and match-gate input                   in bench      (1 fF on MISS)
+**Allowance**                                                  **0.622**
+===============================================  ============  ==============
+
+With the allowance the block comes to 7.982 fJ per bit. The run printed
+"worst key 111111: 7.360 fJ per bit, 7.982 with 0.622 of block wiring,
+limit 8". The margin to the 8 fJ of search_energy is 0.02 fJ (a
+difference), which is thin. The allowance is an estimate at the tile's
+capacitance per um rather than an extraction of the block, and the margin
+is small beside it.
+
+Should the extracted block miss 8 fJ, these levers remain. The first three
+are differences of the block column of the candidate table.
+
+* EVAL next to the output saves 0.052 fJ and shortens the line's fall, but
+  the NAND stacks must be redrawn and extracted.
+* A one-finger output NMOS ("driver 0.3/0.15") saves 0.071 fJ, but the
+  line's fall grows to 731 ps of the 0.8 ns gap.
+* A 0.15 um precharge device saves 0.100 fJ but needs 0.950 ns of the
+  1.0 ns precharge phase. A 0.5 um keeper saves 0.128 fJ but changes the
+  length that DR4 fixed.
+* The periphery cells' own wire (1.051 fJ per bit in the hand figure) can
+  be shortened in the layout.
+* The levers of "Closing the aims" (a second segment that evaluates only
+  where segment 0 matched, or a match line that swings below VDD) act on
+  the ML and sense terms. Neither was simulated with the periphery.
+
+Candidates
+~~~~~~~~~~
+
+Each row changes one role, or both output devices, from the chosen sizes
+in a copy of the extraction, made as described above. The segment figures
+are the worse of ss_cold and ss_hot for key 1, and the energy terms are
+those of the missing run at tt for key 111111 (fJ per bit). "block" adds
+the 0.622 fJ allowance. The table is as the run printed it.
+
+================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+Candidate         SL to   EVAL    Rise   Down   Pre-    ML     Sense  Driver  Total  Block
+                  MISS    to      (ps)   (ps)   charge
+                  (ns)    MISS                  (ns)
+                          (ns)
+================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+chosen            0.834   1.316   534    472    0.670   3.646  0.823  0.584   7.359  7.981
+precharge 0.15    0.824   1.307   534    472    0.950   3.616  0.821  0.584   7.259  7.881
+keeper L 0.5      0.867   1.322   534    472    0.634   3.489  0.851  0.584   7.231  7.853
+keeper L 2.0      0.877   1.359   534    472    0.724   3.944  0.885  0.584   7.720  8.342
+sense_n L 0.5     0.872   1.355   534    472    0.758   3.785  0.916  0.584   7.592  8.214
+nand_p 0.3        0.833   1.343   537    427    0.670   3.646  0.822  0.622   7.442  8.064
+driver_n 0.2      0.832   1.301   529    744    0.670   3.628  0.823  0.549   7.306  7.928
+driver_n 0.6      0.837   1.357   548    438    0.670   3.652  0.823  0.683   7.465  8.087
+driver 0.6/0.3    0.792   1.205   388    499    0.670   3.645  0.821  0.668   7.440  8.063
+driver 0.3/0.15   0.832   1.294   527    731    0.670   3.628  0.823  0.531   7.288  7.910
+EVAL at output    0.834   1.299   534    451    0.670   3.646  0.824  0.535   7.306  7.929
+================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+
+The "chosen" row is the drawn cells at the sizes above. It is the study's
+candidate "driver 0.3/0.3", the output stage 0.3/0.3 um in two fingers
+each, which the study leaves out of the list because it equals SIZES. Its
+total leaves out the cells and bit lines, so it reads 0.001 fJ below the
+energy table (7.359 against 7.360). Its SL figure is key 1 only, against
+the worse of both keys in the one-bit-miss table (0.834 against 0.835 ns).
+In the copies, the output NMOS keeps one finger at 0.15 and 0.2 um, and
+two fingers share 0.6 um.
+
+Not run
+~~~~~~~
+
+* The figures here come from ``make -C sizing`` alone.
+* The candidates are resized copies of the drawn cells, not drawn cells.
+  Their perimeters and wire are those of the chosen sizes, and EVAL next to
+  the output is a copy with two gates swapped per stack.
+* No EVAL-to-PREB gap other than 0.8 ns was simulated, apart from the
+  0.1 ns energy check.
+* The search line between the driver and the far word has no resistance in
+  the benches. The footer is a sketch for the leakage ratio, not the drawn
+  footer, and its active-mode bounce is not in the delay benches (VGND is a
+  0 V source there).
+* Mismatch of the periphery, the MATCH gate itself and the block's 16-word
+  extraction.

@@ -208,7 +208,7 @@ def test_capacitance_table_refuses_a_garbled_value():
         captable.couplings(".subckt t A B\nC1 A B lots\n.ends\n")
 
 
-# ONE COUPLING BY HAND
+# ONE COUPLING FROM A CLOSED-FORM FIT
 def sidewall_ff(gap_um, length_um, height_um, width_um=0.2, thickness_um=0.49, permittivity=4.1):
     """Sakurai-Tamaru coupling of two parallel lines over a plane."""
     ratio = thickness_um / height_um

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from tincup.cells.sldriver import FINGERS
 from tincup.floorplan import SIZES
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "scripts" / "netlist.sh"
-CELLS = ["tincup_store", "tincup_compare", "tincup_bit"]
+CELLS = ["tincup_store", "tincup_compare", "tincup_bit", "tincup_precharge", "tincup_sldriver"]
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -21,12 +22,20 @@ PORTS = {
     "tincup_store": "BL BLB WL D DB VDD VGND VSS".split(),
     "tincup_compare": "ML SL SLB D1 D2 VGND VSS".split(),
     "tincup_bit": "BL1 BL1B BL2 BL2B WL SL SLB ML VDD VGND VSS".split(),
+    "tincup_precharge": "ML PREB MISS VDD VSS".split(),
+    "tincup_sldriver": "EVAL SK SM SL SLB VDD VSS".split(),
 }
 
 def size(role):
     """A device size of the layout generators, in um, so that schematic and layout share one table."""
     width, length = SIZES[role]
     return width / 1000, length / 1000
+
+
+def finger(role):
+    """One finger of a driver's output device, which the schematic shows as a device of its own."""
+    width, length = size(role)
+    return round(width / FINGERS, 4), length
 
 
 # model, drain and source, gate, body, W (um), L (um)
@@ -44,6 +53,34 @@ DEVICES = {
         (NMOS, {"NA", "VGND"}, "SLB", "VSS", *size("compare")),
         (NMOS, {"ML", "NB"}, "D2", "VSS", *size("compare")),
         (NMOS, {"NB", "VGND"}, "SL", "VSS", *size("compare")),
+    ],
+    "tincup_precharge": [
+        (PMOS, {"ML", "VDD"}, "PREB", "VDD", *size("precharge")),
+        (PMOS, {"ML", "VDD"}, "MISS", "VDD", *size("keeper")),
+        (PMOS, {"MISS", "VDD"}, "ML", "VDD", *size("sense_p")),
+        (NMOS, {"MISS", "VSS"}, "ML", "VSS", *size("sense_n")),
+    ],
+    "tincup_sldriver": [
+        (NMOS, {"SKB", "VSS"}, "SK", "VSS", *size("inverter_n")),
+        (PMOS, {"SKB", "VDD"}, "SK", "VDD", *size("inverter_p")),
+        (NMOS, {"SMB", "VSS"}, "SM", "VSS", *size("inverter_n")),
+        (PMOS, {"SMB", "VDD"}, "SM", "VDD", *size("inverter_p")),
+        (NMOS, {"TRUEB", "TRUE1"}, "SK", "VSS", *size("nand_n")),
+        (NMOS, {"TRUE1", "TRUE2"}, "SMB", "VSS", *size("nand_n")),
+        (NMOS, {"TRUE2", "VSS"}, "EVAL", "VSS", *size("nand_n")),
+        (PMOS, {"TRUEB", "VDD"}, "EVAL", "VDD", *size("nand_p")),
+        (PMOS, {"TRUEB", "VDD"}, "SK", "VDD", *size("nand_p")),
+        (PMOS, {"TRUEB", "VDD"}, "SMB", "VDD", *size("nand_p")),
+        (NMOS, {"COMPB", "COMP1"}, "SMB", "VSS", *size("nand_n")),
+        (NMOS, {"COMP1", "COMP2"}, "SKB", "VSS", *size("nand_n")),
+        (NMOS, {"COMP2", "VSS"}, "EVAL", "VSS", *size("nand_n")),
+        (PMOS, {"COMPB", "VDD"}, "EVAL", "VDD", *size("nand_p")),
+        (PMOS, {"COMPB", "VDD"}, "SKB", "VDD", *size("nand_p")),
+        (PMOS, {"COMPB", "VDD"}, "SMB", "VDD", *size("nand_p")),
+        *[(NMOS, {"SL", "VSS"}, "TRUEB", "VSS", *finger("driver_n"))] * FINGERS,
+        *[(PMOS, {"SL", "VDD"}, "TRUEB", "VDD", *finger("driver_p"))] * FINGERS,
+        *[(NMOS, {"SLB", "VSS"}, "COMPB", "VSS", *finger("driver_n"))] * FINGERS,
+        *[(PMOS, {"SLB", "VDD"}, "COMPB", "VDD", *finger("driver_p"))] * FINGERS,
     ],
 }
 
@@ -129,7 +166,7 @@ def test_ports(netlists, cell):
 
 
 # LEAF DEVICES
-@pytest.mark.parametrize("cell", ["tincup_store", "tincup_compare"])
+@pytest.mark.parametrize("cell", ["tincup_store", "tincup_compare", "tincup_precharge", "tincup_sldriver"])
 def test_devices(netlists, cell):
     _, cards = netlists[cell][cell]
     found = []

@@ -32,6 +32,20 @@ SIZES = {
     "pulldown": (200, 130),
     "pullup": (150, 130),
     "compare": (150, 130),
+
+    # match-line periphery
+    "precharge": (300, 130),
+    "keeper": (150, 1000),
+    "sense_p": (150, 130),
+    "sense_n": (150, 130),
+
+    # search-line driver
+    "driver_n": (300, 130),
+    "driver_p": (300, 130),
+    "nand_n": (150, 130),
+    "nand_p": (150, 130),
+    "inverter_n": (150, 130),
+    "inverter_p": (150, 130),
 }
 
 

@@ -1,0 +1,122 @@
+name: tincup_store
+description: 6T storage half of the TINCUP bit
+PDK: ihp-sg13g2
+cace_format: 5.2
+
+paths:
+  root: ..
+  schematic: xschem
+  templates: cace/templates
+  netlist: build/cace/netlist
+  runs: build/cace/runs
+
+pins:
+  BL:
+    description: Bit line of D
+    type: signal
+    direction: inout
+  BLB:
+    description: Bit line of DB
+    type: signal
+    direction: inout
+  WL:
+    description: Word line
+    type: signal
+    direction: input
+  D:
+    description: Storage node
+    type: signal
+    direction: inout
+  DB:
+    description: Complementary storage node
+    type: signal
+    direction: inout
+  VDD:
+    description: Supply
+    type: power
+    direction: inout
+  VGND:
+    description: Virtual ground of the pull-down sources
+    type: ground
+    direction: inout
+  VSS:
+    description: Substrate and ground
+    type: ground
+    direction: inout
+
+default_conditions:
+  corner:
+    display: Corner
+    description: Process corner of cornerMOSlv.lib
+    enumerate: [tt, ss, ff, sf, fs]
+  vdd:
+    display: VDD
+    description: Supply voltage
+    unit: V
+    enumerate: [1.08, 1.20, 1.32]
+  temperature:
+    display: Temperature
+    description: Junction temperature
+    unit: °C
+    enumerate: [-40, 27, 125]
+
+parameters:
+  snm:
+    display: Static noise margin
+    description: Butterfly SNM with WL low (hold) and with WL, BL and BLB at VDD (read)
+    unit: mV
+    spec:
+      hold_snm:
+        display: Hold SNM
+        minimum:
+          value: 60
+      read_snm:
+        display: Read SNM
+        minimum:
+          value: 60
+    tool:
+      ngspice:
+        template: tb_store_snm.sch
+        format: ascii
+        suffix: .data
+        variables: [hold_snm, read_snm]
+
+  write_trip:
+    display: Write trip
+    description: Bit-line level at which the half flips in a DC sweep of BL (writing 0) and then of BLB (writing 1), with WL at VDD
+    unit: mV
+    spec:
+      write_trip_zero:
+        display: Write trip, 0 over 1
+        minimum:
+          value: 60
+      write_trip_one:
+        display: Write trip, 1 over 0
+        minimum:
+          value: 60
+    tool:
+      ngspice:
+        template: tb_store_writetrip.sch
+        format: ascii
+        suffix: .data
+        variables: [write_trip_zero, write_trip_one]
+
+  write_time:
+    display: Write time
+    description: From WL at 50% of VDD to the crossing of D and DB, with WL and the bit lines driven by ideal sources and a 50 ps WL edge
+    unit: ns
+    spec:
+      write_time_zero:
+        display: Write time, 0 over 1
+        maximum:
+          value: 2.0
+      write_time_one:
+        display: Write time, 1 over 0
+        maximum:
+          value: 2.0
+    tool:
+      ngspice:
+        template: tb_store_writetime.sch
+        format: ascii
+        suffix: .data
+        variables: [write_time_zero, write_time_one]

@@ -11,7 +11,7 @@ Two commands, from the project's root:
     make          # builds every layout, netlist and extraction, then runs sign-off
     make test     # builds them, runs the tests, the sizing study and sign-off
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest and the klayout module from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest, the klayout module and CACE from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
 
 KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` creates a virtual environment for it in `build/kpex-venv` from the pinned list in `scripts/kpex-requirements.txt`. It takes `python3.12` from pyenv's 3.12.1 (set `PYTHON312` to use another).
 
@@ -25,6 +25,7 @@ KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` c
 | KLayout-PEX 0.6.12 | the extraction that every cell is signed off on (`make pex`), in its own Python 3.12 environment |
 | Magic and Netgen | LVS inside `signoff`, and the capacitance floor that it holds the KLayout extraction to |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, testbenches at the corners, mismatch, faults and goals |
+| CACE 2.13 | the cells' datasheets (`make datasheets`, cace/ and doc/datasheet) |
 | Python 3.11 with pytest and klayout | the tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
@@ -56,6 +57,8 @@ Every listed cell is signed off on its KLayout-PEX 2.5D extraction, not on the s
 | tincup_compare | 4T compare stack with its own substrate ties | alone |
 | tincup_bit | 16T cell, two storage halves and one compare stack tiled by abutment | alone |
 | tincup_tile | two mirrored words of six bits, the sizing study's extracted column | alone |
+| tincup_precharge | match-line precharge, keeper and sense inverter of one segment, the word pitch high | alone |
+| tincup_sldriver | search-line driver of one bit column, the bit pitch wide | alone |
 | tincup_tap | well-tap column of the bit's pitch and height | not yet, since a cell with no device fails LVS alone |
 
 The bit is 4.24 um wide and 7.4 um high between its boundaries. Bit lines run on Metal2, search lines on Metal4, and the word line, match line and VGND on Metal3, with VGND kept inside its word (doc/layout.rst). Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
