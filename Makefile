@@ -1,5 +1,5 @@
-CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile tincup_precharge tincup_sldriver
-SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver
+CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile tincup_precharge tincup_sldriver tincup_footer tincup_guard tincup_ringtile
+SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver tincup_footer tincup_ringtile
 PYTHON ?= python3
 PYTHON312 ?= env PYENV_VERSION=3.12.1 python3.12
 JOBS ?= 2
@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic pex captable signoff sizing datasheets test check-env clean
+.PHONY: all gds schematic pex captable rules signoff sizing datasheets test check-env clean
 
 all: signoff
 
@@ -45,11 +45,16 @@ signoff: pex
 sizing: check-env
 	$(MAKE) -C sizing
 
+# The project's own layout rules: tap distance and a closed guard ring
+rules: gds
+	$(PYTHON) scripts/rules.py build/gds/tincup_ringtile.gds tincup_ringtile
+
 datasheets: schematic
 	bash scripts/datasheets.sh -j $(JOBS)
 
 test: pex
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) rules
 	$(MAKE) sizing
 	$(MAKE) datasheets
 	signoff run signoff/tincup_cells.toml

@@ -67,17 +67,25 @@ First review
      - With the diode deleted the retention SNM lands on the 60 mV limit.
      - One fault entry aimed at retention_snm_all, VGND from a settled
        operating point.
-     - The footer (tincup_footer) and the segments.
+     - ``python3 sizing/run.py footer`` (run by ``make test``) takes VGND
+       from a settled operating point with every storage node held. With the
+       diode deleted the retention SNM stays at least 167 mV where the
+       butterfly can be read, and the butterfly collapses at ff_hot and
+       sf_cold (VGND 1.13 and 0.88 V). The fault
+       (``tincup:faults:diode_deleted``) is aimed at retention_snm_all at
+       ff_hot when the segments are built.
    * - DR6
      - medium
      - The sense PMOS's leakage takes the retention margin.
      - Sense trip set by a long NMOS, sense PMOS near minimum.
-     - The precharge cell's sense PMOS is 0.15/0.13 um. The study found that
-       a 0.13 um sense NMOS trips higher than a long one at the cold
-       corners, so the NMOS is 0.15/0.13 um (doc/sizing.rst). With a
-       sketched footer, the segment with its extracted periphery draws 40.1%
-       of the ungated current at tt_hot (all X) against the 50% row
-       (``python3 sizing/run.py periphery``). The footer is sized on it.
+     - The precharge cell's sense PMOS is 0.15/0.13 um, and the study found
+       that a 0.13 um sense NMOS trips higher than a long one at the cold
+       corners (doc/sizing.rst). With the drawn footer (main 2.0, diode 0.3,
+       stacked 0.3 um) the segment with its extracted periphery draws 39.8%
+       of the ungated current at tt_hot, all X (``python3 sizing/run.py
+       footer``), under the 50% row but over the 35% stretch. Footer sizes
+       barely move it, because the bit lines, the match line and the
+       periphery leak past VGND.
    * - DR7
      - high
      - KLayout-PEX names nets apart from the schematic, so probes of inner
@@ -113,9 +121,11 @@ First review
      - Cells with no device, and tapless primitives, fail LVS alone.
      - Such cells judged inside cells with devices, bit-column cells with
        ties of their own or between taps.
-     - ``signoff run signoff/tincup_cells.toml``: drc and lvs pass on
-       tincup_store, tincup_compare and tincup_bit, which carry their own
-       ties. tincup_tap is not listed and waits for the guard-ring tile.
+     - ``signoff run signoff/tincup_cells.toml``: drc and lvs pass on the
+       bit-column cells, which carry their own ties, and on tincup_footer and
+       tincup_precharge. tincup_tap and tincup_guard hold no device and are
+       judged inside tincup_ringtile (two bits and a tap column inside the
+       ring), which passes drc, lvs and pex and ``make rules``.
    * - DR11
      - medium
      - Benches that start from unknown cell states read wrong leakage and

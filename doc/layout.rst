@@ -154,6 +154,33 @@ word-line pieces through the cell when the word tiler asks for them
 (``word_lines=True``). Drawn in the cell alone they would be floating nets,
 which the extraction's renaming refuses.
 
+Footer
+------
+
+The footer (tincup_footer) sits in the word row between a segment's last
+bit and its precharge cell, the word pitch high and 3.75 um wide at the
+current sizes. The main switch stands between the two substrate rails with
+its gate contact beside its diffusion at the match line's height. The diode
+and the stacked switch share their inner node's contact in the row below.
+Each drawn finger is a device of its own in the schematic, because
+KLayout-PEX's LVS does not merge parallel fingers, and ``footer.fingers()``
+gives the split that the schematic test checks.
+
+========  ========  ====================================================
+Port      Layer     Where
+========  ========  ====================================================
+VGND      Metal3    0.29 um wide at y = 0.78 and 6.62 um from the left
+                    edge, joined on Metal2 inside the cell
+ACT       Metal2    full-height track at x = 3.105 um
+RET       Metal2    full-height track at x = 3.515 um
+VDD, VSS  Metal1    the rails, the two VDD rails joined by the level above
+========  ========  ====================================================
+
+The match line and the word lines cross the cell on Metal3 when the word
+tiler asks for them (``feed_through=True``). VDD touches only the well ties,
+so KLayout-PEX's LVS keeps no net for it, and the extraction's renaming
+takes the port's label name for a port that no device touches.
+
 Search-line driver
 ------------------
 
@@ -177,3 +204,33 @@ VDD, VSS  Metal1    top and bottom rails
 
 The four bit-line tracks are kept free of Metal2 from edge to edge, so the
 bit lines can pass down to the write driver below.
+
+Guard ring and tap rules
+------------------------
+
+The guard ring (tincup_guard) is drawn around a given box. A 0.30 um p+ ring
+(ptap, tied to VSS) stands 0.40 um outside the box, and a 0.30 um n+ ring
+(ntap, tied to VDD) sits outside it in a 0.78 um NWell ring, 0.24 um of well
+on each side. Both rings carry contacts along their centre lines and in
+every corner. The ring adds 1.72 um to each side of the box.
+
+A cell with no device fails LVS alone (design review DR10), so the ring and
+the tap column are judged inside tincup_ringtile: two bit columns and one
+tap column in one word, inside the ring. The tap's VDD and VSS straps run on
+to the n+ and p+ rings. Its schematic is written by
+``scripts/ringtile_schematic.py``.
+
+``make rules`` runs ``scripts/rules.py`` on the ring tile. It checks what the
+kit's deck does not:
+
+* every MOS gate lies within 10 um of a contacted tap of its own well, an
+  NMOS outside NWell of a ptap and a PMOS of an ntap in its own NWell
+  island. The kit's LU.a and LU.b allow 20 um for the well ties only, and
+  the project's rule covers both device kinds at half that distance;
+* the block's outline (its prBoundary) is enclosed by a closed p+ ring and
+  a closed n+ ring with no gap.
+
+It prints one line per violation and ends with ``RULES PASS`` or
+``RULES FAIL``. A missing or unreadable GDS, or a missing cell, exits 2. The
+fault ``guard_ring_removed`` of ``signoff/tincup_cells.toml`` removes the p+
+ring in a copy and must make the script fail.

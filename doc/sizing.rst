@@ -779,7 +779,7 @@ run printed both cells as extracted netlists with nothing resized
 (``periphery.extracted.CELL = 1`` and ``periphery.resized.CELL = 0``). The
 study writes ``periphery.txt`` only when none of its checks fails, and the
 run wrote it. Where the text gives a difference or a ratio of printed
-figures, it says so. No other figure was worked out by hand.
+figures, it says so, and it derives no other figure.
 
 Benches
 ~~~~~~~
@@ -1214,3 +1214,282 @@ Not run
   0 V source there).
 * Mismatch of the periphery, the MATCH gate itself and the block's 16-word
   extraction.
+
+Footer
+------
+
+Each segment's VGND returns to VSS through one ``tincup_footer``, the
+multi-mode data-retention footer of "Super-Cutoff Power Gating TCAM Design
+with Leakage Current Reduction" (section 5.4.1). Its sizes are the footer
+roles of ``tincup.floorplan.SIZES``.
+
+=================  ======================  ==================================
+Cell               Ports                   Devices
+=================  ======================  ==================================
+``tincup_footer``  VGND ACT RET VDD VSS    main switch (VGND to VSS, gate
+                                           ACT), diode-connected device (gate
+                                           and drain on VGND, source on
+                                           INNER), stacked switch (INNER to
+                                           VSS, gate RET)
+=================  ======================  ==================================
+
+=========  =====  =====  ================================================
+Mode       ACT    RET    Footer
+=========  =====  =====  ================================================
+active     1      1      every device on, VGND near VSS
+retention  0      1      VGND rises until the diode path carries the
+                         cells' leakage
+cut-off    0      0      VGND floats up, data is not kept
+=========  =====  =====  ================================================
+
+Sizes
+~~~~~
+
+=================  ============  =============
+Role               Size (um)     Fingers
+=================  ============  =============
+footer_main        2.00/0.13     4 of 0.5
+footer_diode       0.30/0.13     1
+footer_retain      0.30/0.13     1
+=================  ============  =============
+
+These are the preliminary sizes of SIZES, and we keep them.
+
+* The footer penalty is 4.6% at its worst corner (sf_cold), under the 10%
+  we aimed at and far under the 25% of footer_penalty, so the main switch
+  need not grow.
+* Retention leakage at tt_hot is 39.8% (all X). It meets the 50% of
+  retention_leakage but not the 35% of retention_leakage_stretch, and no
+  footer candidate reaches 35% (see "Candidates").
+* The retention hold SNM of the weakest half is 400 mV at ss_hot and at
+  least 372 mV at every corner, against 60 mV.
+
+Study and run
+~~~~~~~~~~~~~
+
+The study is part of ``make -C sizing`` and runs alone with
+``make -C sizing footer`` or ``python3 sizing/run.py footer``. It writes
+``build/sizing/footer.txt`` only when none of its checks fails. Every
+figure in this section comes from one run,
+``taskset -c 6,7 make -C sizing footer``, which took 2 min 39 s on two
+cores. Its printed output is kept in
+``build/sizing/footer_output.txt``. Where the text gives a difference or a
+ratio of printed figures, it says so.
+
+The corners are those of ``signoff/tincup_cells.limits.toml``, and the study
+fails if that file names a corner the runner does not know. The segment is
+word 0 of the extracted tile (``build/pex/tincup_tile.spice``) with the
+extracted precharge cell and 1 fF on MISS. The footer is the extraction
+``build/pex/tincup_footer.spice``, which the study holds to SIZES role by
+role with the fingers of a role summed. Without that file it uses the
+schematic-level ``sizing/footer_cell.spice``. The run printed
+``footer.extracted = 1`` and ``footer.column_standin = 0``.
+
+Benches
+~~~~~~~
+
+=========================  ==================================================
+Bench                      Measures
+=========================  ==================================================
+``footer_cell.spice``      schematic-level footer, main switch in fingers of
+                           0.5 um as drawn
+``footer_static.spice``    operating points in active, retention and cut-off
+                           mode and with VGND strapped, on-resistance, and
+                           the retention butterflies of word 0
+``footer_search.spice``    one-bit miss, gated and ungated, and the VGND
+                           bounce of six missing bits
+=========================  ==================================================
+
+In the static bench both words hold the same value, each with its own
+precharge cell and footer. ML is held by the precharge device (PREB low),
+the search lines are low, the bit lines are at VDD and the word lines are
+low. Each operating point starts from a ``.nodeset`` of the stored values,
+and every storage half has a holding element that pushes back only when
+the half comes within 0.1 V of its flipped state. The modes are reached in
+turn by changing ACT and RET, and the strapped segment by a 1 mOhm strap
+from VGND to VSS with ACT and RET low. The study fails if a
+holding element carries more than 1 pA in active mode, in retention or
+strapped. A storage node that stands more than 10% of its word's swing
+(VGND to VDD) from its rail counts in ``footer.lost_states``, which the run
+recorded as 0. In cut-off the data need not be kept, so that mode is left
+out of the count and its holding current is recorded instead.
+
+The search bench is the column delay bench with the extracted precharge
+cell. ML starts at 0 V, PREB rises at 1.0 ns and the search lines switch at
+1.2 ns with a 50 ps edge. Word 0 misses in bit 0 only and word 1 matches,
+and a MISS of word 1 above 50% fails the run. The delay runs from bit 0's
+rising line to MISS, both at 50%, and is the worse of the two key senses.
+The gated segment has both footers in active mode and the ungated one has
+VGND tied to VSS. For the bounce, word 0 misses in all six bits (key 1).
+
+VGND by mode
+~~~~~~~~~~~~
+
+Active and retention levels are the highest over all 0, all 1 and all X,
+and cut-off the highest as well. The bounce is the peak of VGND after the
+lines switch, with all six bits missing.
+
+=========  ===========  ===========  ===========  ===========
+Corner     Active       Retention    Cut-off      Bounce
+           (uV)         (mV)         (mV)         (mV)
+=========  ===========  ===========  ===========  ===========
+tt         0.1          122.6        435.7        71.0
+ss_hot     0.6          144.1        579.3        58.8
+ss_cold    0.0          205.0        603.8        50.9
+ff_hot     38.5         186.7        1128.0       98.1
+ff_cold    0.1          155.1        791.6        88.4
+sf_cold    0.0          196.3        881.9        55.6
+fs_hot     12.0         121.6        262.7        72.0
+tt_hot     5.4          151.2        616.7        77.4
+=========  ===========  ===========  ===========  ===========
+
+Retention VGND is highest at ss_cold and lowest at fs_hot. In cut-off at
+ff_hot the holding elements carried up to 174 pA, so the cells
+would not keep their data there. That cut-off level is taken with the data
+held and is therefore an estimate.
+
+Retention leakage
+~~~~~~~~~~~~~~~~~
+
+The current is the power of every source at its standby level (VDD, the
+cells, the bit lines, ACT and RET) over VDD, at tt_hot.
+
+=======  ==========  ==========  ==========  ========
+Stored   Retention   Strapped    VGND        Ratio
+         (nA)        (nA)        (mV)        (%)
+=======  ==========  ==========  ==========  ========
+0        9.00        24.75       151.2       36.4
+1        9.00        24.75       151.2       36.4
+X        8.97        22.52       151.1       39.8
+=======  ==========  ==========  ==========  ========
+
+The figures agree with the sketch footer of the periphery study (40.1% for
+all X) within 0.3 points (a difference).
+
+Footer penalty
+~~~~~~~~~~~~~~
+
+==========  ==========  ==========  ==========
+Corner      Ungated     Gated       Penalty
+            (ns)        (ns)        (%)
+==========  ==========  ==========  ==========
+tt          0.374       0.388       3.9
+ss_hot      0.669       0.697       4.1
+ss_cold     0.663       0.693       4.5
+ff_hot      0.292       0.304       4.0
+ff_cold     0.244       0.253       3.8
+sf_cold     0.496       0.519       4.6
+fs_hot      0.481       0.501       4.2
+tt_hot      0.404       0.420       3.9
+==========  ==========  ==========  ==========
+
+Retention SNM
+~~~~~~~~~~~~~
+
+Word 0's VGND is held at its settled retention level and each of its
+storage halves has its inverter gates moved to nets of their own (in a copy
+of the tile). An E source per gate either closes the loop exactly or traces
+the butterfly in axes turned by 45 degrees, as ``snm_ret.spice`` does, with
+a 5 mV sweep step. The twelve halves share only nets held by sources, so
+they are swept together and each gives its own butterfly. Word 1 keeps its
+loops and holding elements. A butterfly whose ends part by more than 5 mV
+fails the run. The figure is the weakest half, least over the three stored
+values.
+
+==========  ======  ========  ========  ========  =======  ========  ======  ========
+Corner      tt      ss_hot    ss_cold   ff_hot    ff_cold  sf_cold   fs_hot  tt_hot
+==========  ======  ========  ========  ========  =======  ========  ======  ========
+SNM (mV)    453.8   400.0     401.0     410.4     468.0    372.1     376.6   414.9
+==========  ======  ========  ========  ========  =======  ========  ======  ========
+
+The twelve halves read the same to 1 uV in the run logs
+(``build/sizing/runs/footer_static_*/ngspice.log``), because the extracted
+halves are drawn alike and the sweep is static.
+
+Diode deleted
+~~~~~~~~~~~~~
+
+The copy drops the device gated by VGND from the footer netlist and is
+run through the static bench. Its figures are the highest VGND and the
+least SNM over the three stored values.
+
+==========  ==========  ==========  ================
+Corner      VGND (mV)   SNM (mV)    Lost nodes
+==========  ==========  ==========  ================
+tt          470.9       312.8       0
+ss_hot      625.3       167.2       0
+ss_cold     607.6       195.9       0
+ff_hot      1134.0      no lobe     24
+ff_cold     820.6       183.5       0
+sf_cold     882.9       no lobe     24
+fs_hot      289.5       322.6       0
+tt_hot      679.1       192.2       0
+==========  ==========  ==========  ================
+
+At ff_hot and sf_cold the butterflies cannot be read, and the operating
+point loses the data of word 0 (24 nodes off their rail) with the holding
+elements pushing back. Where they can be read, the least SNM is 167 mV at
+ss_hot, so the copy passes retention_snm_all there. The fault therefore
+shows only where VGND comes within 0.2 V of VDD (ff_hot, 1.134 V, and
+sf_cold), and retention_snm_all catches it there only if the sign-off bench
+reads a collapsed lobe as a failure. This agrees with DR5, which found 6 mV
+at ff_hot.
+
+On-resistance and footer leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The on-resistance is 50 mV over the current of a third footer in active
+mode with 50 mV across it. The footer's current is what it carries from
+VGND to VSS at the settled level of each mode, which is the leakage that
+the word's cells send into VGND.
+
+==========  ==========  ===============  ===============
+Corner      R_on        Retention (nA)   Cut-off (nA)
+            (Ohm)
+==========  ==========  ===============  ===============
+tt          388         0.065            0.024
+ss_cold     505         0.001            0.00001
+ss_hot      614         0.435            0.209
+ff_hot      404         39.26            13.64
+tt_hot      467         4.21             2.03
+==========  ==========  ===============  ===============
+
+Candidates
+~~~~~~~~~~
+
+The candidates use ``footer_cell.spice``, with the main switch in fingers
+of 0.5 um as drawn. Leakage is the worst stored value at tt_hot, SNM the
+weakest half at ss_hot and the penalty the worst corner, with key 1 only
+(the key senses differ by about 1 ps in the column study). The "chosen" row
+is the extracted footer.
+
+===============  ==========  ==========  ==========  ========  ========  =========  ========
+Candidate        Main        Diode       Retain      Leakage   SNM       Penalty    at
+                 (um)        (um)        (um)        (%)       (mV)      (%)
+===============  ==========  ==========  ==========  ========  ========  =========  ========
+chosen           2.0/0.13    0.3/0.13    0.3/0.13    39.8      400.0     4.6        sf_cold
+main 1.0         1.0/0.13    0.3/0.13    0.3/0.13    39.3      398.0     9.3        sf_cold
+main 0.5         0.5/0.13    0.3/0.13    0.3/0.13    39.0      397.1     18.5       ss_cold
+main L 0.2       2.0/0.20    0.3/0.13    0.3/0.13    43.7      419.8     5.3        fs_hot
+diode 0.15       2.0/0.13    0.15/0.13   0.3/0.13    39.9      396.7     4.6        sf_cold
+diode L 0.5      2.0/0.13    0.3/0.50    0.3/0.13    58.9      435.2     4.6        sf_cold
+===============  ==========  ==========  ==========  ========  ========  =========  ========
+
+The footer moves the leakage ratio little. Quartering the main switch
+gains 0.8 points for four times the penalty (a difference and a ratio). A
+longer device, main or diode, leaks more in this kit and lowers VGND, which
+raises the ratio. A 0.15 um diode draws
+what the 0.3 um one does, because of the narrow-width effect (DR3). The
+remaining 36 to 40% is the leakage that VGND does not reduce, from the bit
+lines, the match line and the periphery, so the 35% aim needs a change
+outside the footer.
+
+Not run
+~~~~~~~
+
+* Mismatch. The 40-sample retention_snm row at ss_hot is left to the
+  sign-off, with 340 mV of nominal margin (a difference).
+* The schematic-level candidates are not drawn, and the stacked switch was
+  not varied in the study.
+* Wake-up from retention and cut-off, and the bounce with the search-line
+  driver in place of ideal edges.

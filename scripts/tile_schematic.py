@@ -28,22 +28,27 @@ def connection(pin, word, column):
     return pin
 
 
-def schematic():
+def sheet(title, names, bits):
+    """Schematic text: a port pin for each name, then each bit (instance, x, y, net by pin) with labelled pins."""
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Written by scripts/tile_schematic.py: two mirrored words of six bits} -400 -500 0 0 0.4 0.4 {}"]
-    for index, name in enumerate(ports()):
+             f"T {{{title}}} -400 -500 0 0 0.4 0.4 {{}}"]
+    for index, name in enumerate(names):
         lines.append(f"C {{iopin.sym}} -400 {index * 30 - 400} 0 0 {{name=p{index + 1} lab={name}}}")
     label = 0
-    for word in range(WORDS):
-        for column in range(BITS):
-            x, y = column * 400, word * 400
-            lines.append(f"C {{tincup_bit.sym}} {x} {y} 0 0 {{name=xw{word}b{column}}}")
-            for pin, (dx, dy) in PINS.items():
-                label += 1
-                flip = 1 if dx > 0 else 0
-                lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                             f"{{name=l{label} sig_type=std_logic lab={connection(pin, word, column)}}}")
+    for instance, x, y, nets in bits:
+        lines.append(f"C {{tincup_bit.sym}} {x} {y} 0 0 {{name={instance}}}")
+        for pin, (dx, dy) in PINS.items():
+            label += 1
+            flip = 1 if dx > 0 else 0
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
+                         f"{{name=l{label} sig_type=std_logic lab={nets[pin]}}}")
     return "\n".join(lines) + "\n"
+
+
+def schematic():
+    bits = [(f"xw{word}b{column}", column * 400, word * 400, {pin: connection(pin, word, column) for pin in PINS})
+            for word in range(WORDS) for column in range(BITS)]
+    return sheet("Written by scripts/tile_schematic.py: two mirrored words of six bits", ports(), bits)
 
 
 if __name__ == "__main__":

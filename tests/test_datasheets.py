@@ -188,3 +188,40 @@ def test_a_search_line_that_never_switches_fails(tmp_path):
     result, _ = run_script(tmp_path, nominal("tincup_sldriver", "delay"), cell)
     assert result.returncode != 0
     assert "CACE exited with 1" in result.stderr
+
+
+# A 50 Ohm main switch, 10 MOhm through the retention path and 1 GOhm in cut-off. The spare
+# node is held at 0 V.
+FOOTER = {"RON": "50", "RRET": "10meg", "ROFF": "1G", "SPARE": "0"}
+
+
+def test_footer_vgnd_by_mode(tmp_path):
+    # 30 nA gives 1.5 uV across 50 Ohm and 297 mV across 10 MOhm. In cut-off 1 GOhm would take
+    # VGND to 30 V, and the source gives way 1 mV below VDD.
+    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    result, document = run_script(tmp_path, nominal("tincup_footer", "vgnd"), cell)
+    assert result.returncode == 0, result.stderr
+    assert "| 0.0015 | 297 | 1199 |" in document, document
+
+
+def test_footer_on_resistance(tmp_path):
+    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    result, document = run_script(tmp_path, nominal("tincup_footer", "on_resistance"), cell)
+    assert result.returncode == 0, result.stderr
+    assert "| 50 |" in document, document
+
+
+def test_footer_leakage_signs(tmp_path):
+    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    result, document = run_script(tmp_path, nominal("tincup_footer", "leakage"), cell)
+    assert result.returncode == 0, result.stderr
+    assert "| 30.3 | 0.3 |" in document, document
+
+
+@pytest.mark.parametrize("parameter", ["vgnd", "on_resistance", "leakage"])
+def test_a_footer_without_an_operating_point_fails(tmp_path, parameter):
+    # V(spare) = v(spare) + 1 has no solution. ngspice's transient fallback would report one.
+    cell = stand_in(tmp_path, "tincup_footer", **dict(FOOTER, SPARE="v(spare) + 1"))
+    result, _ = run_script(tmp_path, nominal("tincup_footer", parameter), cell)
+    assert result.returncode != 0
+    assert "CACE exited with 1" in result.stderr

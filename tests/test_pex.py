@@ -232,3 +232,26 @@ def test_bit_line_coupling_agrees_with_the_hand_figure():
     extracted = captable.couplings((PEX / "tincup_bit.spice").read_text())[("BL1", "BL2B")]
     # Fringe that the formula leaves out adds to it, but a doubled or halved sidewall falls outside.
     assert 0.8 * low < extracted < 1.5 * high
+
+
+# PORTS THAT NO DEVICE TOUCHES
+def idle_schematic():
+    return case("inverter_pair.lvs.spice").replace(".subckt pair A Y VDD VSS", ".subckt pair A Y VDD VSS VTIE")
+
+
+def test_a_port_without_devices_keeps_its_label_name():
+    extracted = case("inverter_pair.kpex.spice").replace("Cext_3 Y VDD 0.5f", "Cext_3 Y VDD 0.5f\nCext_4 VTIE VSS 0.2f")
+    renamed = renaming.rename(extracted, "pair", pairs() + [(None, "VTIE")], idle_schematic())
+    assert renamed.splitlines()[0] == ".subckt pair A Y VDD VSS VTIE"
+    assert "Cext_4 VTIE VSS 0.2f" in renamed
+
+
+def test_a_port_without_devices_missing_from_the_extraction_fails():
+    with pytest.raises(NetlistError, match="VTIE"):
+        renaming.rename(case("inverter_pair.kpex.spice"), "pair", pairs() + [(None, "VTIE")], idle_schematic())
+
+
+def test_a_port_with_devices_still_needs_a_partner():
+    with pytest.raises(NetlistError, match="MID"):
+        renaming.rename(case("inverter_pair.kpex.spice"), "pair", [pair for pair in pairs() if pair[1] != "MID"],
+                        case("inverter_pair.lvs.spice"))

@@ -1,10 +1,10 @@
-import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import drawing
+from drawing import klayout, labels, region
 from tincup import tech
 from tincup.cells import bit, precharge
 
@@ -14,34 +14,12 @@ PORTS = {"ML": "Metal3", "PREB": "Metal2", "MISS": "Metal3", "VDD": "Metal1", "V
 ROWS = precharge.rows()
 
 
-def klayout(script, *settings):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    command = ["klayout", "-zz", "-r", str(script)]
-    for setting in settings:
-        command += ["-rd", setting]
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-
-
 def build(folder, *settings):
-    return klayout(ROOT / "scripts" / "build_gds.py", f"out={folder}", f"cells={NAME}", *settings)
+    return drawing.build(folder, NAME, *settings)
 
 
 def load(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.cell(NAME)
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
-
-
-def labels(layout, cell):
-    found = []
-    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
-        for shape in cell.shapes(layout.layer(*tech.LAYERS[f"{name}.text"])).each(db.Shapes.STexts):
-            found.append((shape.text.string, name, shape.text.trans.disp))
-    return found
+    return drawing.load(path, NAME)
 
 
 @pytest.fixture(scope="module")

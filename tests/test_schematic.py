@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from tincup.cells import footer
 from tincup.cells.sldriver import FINGERS
 from tincup.floorplan import SIZES
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "scripts" / "netlist.sh"
-CELLS = ["tincup_store", "tincup_compare", "tincup_bit", "tincup_precharge", "tincup_sldriver"]
+CELLS = ["tincup_store", "tincup_compare", "tincup_bit", "tincup_precharge", "tincup_sldriver", "tincup_footer"]
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -24,6 +25,7 @@ PORTS = {
     "tincup_bit": "BL1 BL1B BL2 BL2B WL SL SLB ML VDD VGND VSS".split(),
     "tincup_precharge": "ML PREB MISS VDD VSS".split(),
     "tincup_sldriver": "EVAL SK SM SL SLB VDD VSS".split(),
+    "tincup_footer": "VGND ACT RET VDD VSS".split(),
 }
 
 def size(role):
@@ -36,6 +38,12 @@ def finger(role):
     """One finger of a driver's output device, which the schematic shows as a device of its own."""
     width, length = size(role)
     return round(width / FINGERS, 4), length
+
+
+def drawn(role):
+    """Every drawn finger of a footer device, which the schematic shows as a device of its own."""
+    length = SIZES[role][1] / 1000
+    return [(finger / 1000, length) for finger in footer.fingers(role)]
 
 
 # model, drain and source, gate, body, W (um), L (um)
@@ -81,6 +89,11 @@ DEVICES = {
         *[(PMOS, {"SL", "VDD"}, "TRUEB", "VDD", *finger("driver_p"))] * FINGERS,
         *[(NMOS, {"SLB", "VSS"}, "COMPB", "VSS", *finger("driver_n"))] * FINGERS,
         *[(PMOS, {"SLB", "VDD"}, "COMPB", "VDD", *finger("driver_p"))] * FINGERS,
+    ],
+    "tincup_footer": [
+        *[(NMOS, {"VGND", "VSS"}, "ACT", "VSS", *size) for size in drawn("footer_main")],
+        *[(NMOS, {"VGND", "INNER"}, "VGND", "VSS", *size) for size in drawn("footer_diode")],
+        *[(NMOS, {"INNER", "VSS"}, "RET", "VSS", *size) for size in drawn("footer_retain")],
     ],
 }
 
@@ -166,7 +179,8 @@ def test_ports(netlists, cell):
 
 
 # LEAF DEVICES
-@pytest.mark.parametrize("cell", ["tincup_store", "tincup_compare", "tincup_precharge", "tincup_sldriver"])
+@pytest.mark.parametrize("cell", ["tincup_store", "tincup_compare", "tincup_precharge", "tincup_sldriver",
+                                  "tincup_footer"])
 def test_devices(netlists, cell):
     _, cards = netlists[cell][cell]
     found = []

@@ -39,6 +39,11 @@ SIZES = {
     "sense_p": (150, 130),
     "sense_n": (150, 130),
 
+    # footer
+    "footer_main": (2000, 130),
+    "footer_diode": (300, 130),
+    "footer_retain": (300, 130),
+
     # search-line driver
     "driver_n": (300, 130),
     "driver_p": (300, 130),

@@ -1,6 +1,6 @@
 import re
 
-from .spice import NetlistError, logical_lines, nets_of
+from .spice import NetlistError, device_nets, logical_lines, nets_of
 
 ESCAPE = re.compile(r"\\(.)")
 
@@ -87,7 +87,17 @@ def net_map(pairs, schematic_nets):
 def rename(extracted, cell, pairs, schematic):
     """The extracted netlist of `cell` with every net named as in the flat schematic and its port order."""
     ports, schematic_nets = nets_of(schematic, cell)
-    mapping = net_map(pairs, schematic_nets)
+
+    # A port that no device touches (the rails of a cell whose devices are all NMOS) has no partner in
+    # the LVS database. The extraction names its net from the port's label, which the check below finds.
+    used = set(device_nets(schematic, cell))
+    idle = {port.upper(): port for port in ports if port not in used}
+    pairs = [(layout, net) for layout, net in pairs if not (layout is None and net and net.upper() in idle)]
+    mapping = net_map(pairs, [net for net in schematic_nets if net.upper() not in idle])
+    for port in idle.values():
+        if port in mapping.values():
+            raise NetlistError(f"port {port} touches no device but the cross-reference maps a net to it")
+        mapping[port] = port
 
     def net(name):
         name = unescape(name)

@@ -134,6 +134,17 @@ def lvs_form(text, top):
     return "\n".join(lines) + "\n"
 
 
+def device_nets(text, top):
+    """Nets of a flat netlist that a device or capacitor touches."""
+    ports, nets = nets_of(text, top)
+    used = set()
+    for line in subcircuits(text)[top].lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        used.update(split_instance(words[1:])[0] if kind in "MX" else words[1:3])
+    return [net for net in nets if net in used]
+
+
 def nets_of(text, top):
     """Port list and every net of `top` in a flat netlist, in order of first use."""
     cell = subcircuits(text)[top]

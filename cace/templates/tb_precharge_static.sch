@@ -40,6 +40,8 @@ C {code_shown.sym} 400 -100 0 0 {name=CONTROL only_toplevel=false value=".lib co
 * and VDDL gives its leakage.
 .control
 set num_threads=1
+* optran with a zero step switches off the transient fallback for the operating point.
+optran 1 1 1 0 1u 0
 op
 if length(v(mlk)) eq 1
   let keeper = i(vmlk)

@@ -104,6 +104,8 @@ C {code_shown.sym} 400 -100 0 0 {name=CONTROL only_toplevel=false value=".lib co
 * Instances 0 to 3 have EVAL low and give the standby current.
 .control
 set num_threads=1
+* optran with a zero step switches off the transient fallback for the operating point.
+optran 1 1 1 0 1u 0
 op
 if length(v(sl0)) eq 1
   let errors = 0

@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} -400 0 0 0 {name=VDD value="CACE\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=0}
+C {vsource.sym} -250 0 0 0 {name=VHOLDRETENTION value=0.3 savecurrent=false}
+C {lab_pin.sym} -250 -30 0 0 {name=l3 sig_type=std_logic lab=vgndr}
+C {lab_pin.sym} -250 30 0 0 {name=l4 sig_type=std_logic lab=0}
+C {tincup_footer.sym} 0 0 0 0 {name=xretention}
+C {lab_pin.sym} -100 -40 0 0 {name=l5 sig_type=std_logic lab=vgndr}
+C {lab_pin.sym} -100 -20 0 0 {name=l6 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 0 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 20 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 40 0 1 {name=l9 sig_type=std_logic lab=0}
+C {vsource.sym} -250 300 0 0 {name=VHOLDCUTOFF value=0.3 savecurrent=false}
+C {lab_pin.sym} -250 270 0 0 {name=l10 sig_type=std_logic lab=vgndc}
+C {lab_pin.sym} -250 330 0 0 {name=l11 sig_type=std_logic lab=0}
+C {tincup_footer.sym} 0 300 0 0 {name=xcutoff}
+C {lab_pin.sym} -100 260 0 0 {name=l12 sig_type=std_logic lab=vgndc}
+C {lab_pin.sym} -100 280 0 0 {name=l13 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 300 0 0 {name=l14 sig_type=std_logic lab=0}
+C {lab_pin.sym} 100 320 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 340 0 1 {name=l16 sig_type=std_logic lab=0}
+C {code_shown.sym} 500 -100 0 0 {name=CONTROL only_toplevel=false value=".lib cornerMOSlv.lib mos_CACE\{corner\}
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
+
+* optran with a zero step switches off the transient fallback for the operating point.
+* Where Newton, gmin and source stepping all fail, the fallback returns wherever its
+* transient ended, and the bench would write that as a result.
+.control
+set num_threads=1
+optran 1 1 1 0 1u 0
+op
+if length(v(vgndr)) eq 1
+  let retention = -i(vholdretention)
+  let cutoff = -i(vholdcutoff)
+  echo footer.leakage_retention = $&retention
+  echo footer.leakage_cutoff = $&cutoff
+  echo $&retention $&cutoff > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
+.endc
+"}

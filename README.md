@@ -9,7 +9,7 @@ The generators are Python scripts on klayout.db that run under `klayout -zz`. Sc
 Two commands, from the project's root:
 
     make          # builds every layout, netlist and extraction, then runs sign-off
-    make test     # builds them, runs the tests, the sizing study and sign-off
+    make test     # builds them, runs the tests, the layout rules, the sizing study, the datasheets and sign-off
 
 `PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest, the klayout module and CACE from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
 
@@ -59,6 +59,9 @@ Every listed cell is signed off on its KLayout-PEX 2.5D extraction, not on the s
 | tincup_tile | two mirrored words of six bits, the sizing study's extracted column | alone |
 | tincup_precharge | match-line precharge, keeper and sense inverter of one segment, the word pitch high | alone |
 | tincup_sldriver | search-line driver of one bit column, the bit pitch wide | alone |
-| tincup_tap | well-tap column of the bit's pitch and height | not yet, since a cell with no device fails LVS alone |
+| tincup_footer | three-NMOS footer of one segment (active, retention and cut-off modes), the word pitch high | alone |
+| tincup_tap | well-tap column of the bit's pitch and height | inside tincup_ringtile, since a cell with no device fails LVS alone |
+| tincup_guard | guard ring around a given box, a p+ ring inside an n+ ring in NWell | inside tincup_ringtile |
+| tincup_ringtile | two bit columns and a tap column inside a guard ring | alone, and by `make rules` |
 
 The bit is 4.24 um wide and 7.4 um high between its boundaries. Bit lines run on Metal2, search lines on Metal4, and the word line, match line and VGND on Metal3, with VGND kept inside its word (doc/layout.rst). Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).

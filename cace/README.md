@@ -22,8 +22,13 @@ Each cell has a CACE datasheet here (`CELL.yaml`), and its testbenches are xsche
 | tincup_precharge | `tb_precharge_static.sch` | keeper current at ML = VDD - 0.1 V, leakage from VDD with PREB and ML at VDD |
 | tincup_sldriver | `tb_sldriver_delay.sch` | SL and SLB rise and fall delay from EVAL into 20 fF |
 | tincup_sldriver | `tb_sldriver_static.sch` | outputs off their rail over the eight input states, standby current with EVAL low |
+| tincup_footer | `tb_footer_vgnd.sch` | VGND in active, retention and cut-off, with 30 nA of bit leakage |
+| tincup_footer | `tb_footer_ron.sch` | on-resistance in active mode, VGND over 100 uA |
+| tincup_footer | `tb_footer_leakage.sch` | current sunk with VGND held at 0.3 V, in retention and in cut-off |
 
 The storage-half testbenches use the methods of the sizing study (`sizing/snm.spice`, `sizing/writetrip.spice`, `sizing/writetime.spice`) on the intact cell. Each butterfly curve comes from its own instance of the cell, whose input node is forced by a B source, so the other inverter of that instance only loads the source. At tt, 1.20 V and 27 C they give the study's figures (488 and 209 mV SNM, 423 mV write trip, in `doc/datasheet/tincup_store.md` from `bash scripts/datasheets.sh`). The write time is 34 ps against the study's 35 ps, because the study writes the whole bit and its compare stack loads the storage nodes.
+
+The footer benches stand in for the six bits of a segment with 30 nA drawn from VDD into VGND, which is the order of their leakage at tt and 125 C in the studies. The source is a B source that gives way within about 0.1 V of VDD. At low temperature the footer in cut-off leaks far less than 30 nA, and an ideal source would lift VGND past VDD, which the bits cannot do. At tt, 1.20 V and 27 C the footer holds VGND at 345 mV in retention, its main switch has 383 Ω, and with VGND at 0.3 V it sinks 8.2 nA in retention and 0.02 nA in cut-off (`doc/datasheet/tincup_footer.md`, from `bash scripts/datasheets.sh cace/tincup_footer.yaml`).
 
 Limits are given where the plan has a number. The SNM and write-trip limits (60 mV) and the write-time limit (2.0 ns) are those of the cell rows in `signoff/tincup_cells.toml`. The precharge time is held to the 1.0 ns precharge phase of the search cycle. The other figures are reported without a limit (`any`), so CACE gives their least and greatest value.
 
@@ -38,6 +43,8 @@ Some rules keep these testbenches usable under CACE:
 - A testbench writes its result file only when its analysis has run to the end. CACE reports a missing result file as an error, whereas an empty or partial line would be read as fewer values.
 - An event that never happens is given the length of its window (write time, precharge time), so the row fails and the run does not. A half that never flips gets a write trip of 0 V.
 - A limitless figure whose event never happens (sense trip, search-line delays) writes no result, so CACE reports an error.
+- A testbench built on an operating point (keeper, standby current, footer) writes its result only when ngspice found it.
+- The footer testbenches switch off ngspice's transient fallback for the operating point (`optran 1 1 1 0 1u 0`). In ngspice 45 it is on by default, and where Newton, gmin and source stepping all fail it can return a point that solves nothing. A stand-alone deck with no solution came back from it with 1e12 V on a node.
 
 ## CACE hazards
 
