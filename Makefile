@@ -45,9 +45,12 @@ signoff: pex
 sizing: check-env
 	$(MAKE) -C sizing
 
-# The project's own layout rules: tap distance and a closed guard ring
+# The project's own layout rules: tap distance on every cell with devices, and a closed guard ring
+# around the ring tile
+RULED := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver tincup_footer
 rules: gds
 	$(PYTHON) scripts/rules.py build/gds/tincup_ringtile.gds tincup_ringtile
+	for cell in $(RULED); do $(PYTHON) scripts/rules.py --no-ring build/gds/$$cell.gds $$cell || exit 1; done
 
 datasheets: schematic
 	bash scripts/datasheets.sh -j $(JOBS)

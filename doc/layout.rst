@@ -220,8 +220,9 @@ tap column in one word, inside the ring. The tap's VDD and VSS straps run on
 to the n+ and p+ rings. Its schematic is written by
 ``scripts/ringtile_schematic.py``.
 
-``make rules`` runs ``scripts/rules.py`` on the ring tile. It checks what the
-kit's deck does not:
+``make rules`` runs ``scripts/rules.py`` on the ring tile, and with
+``--no-ring`` (the tap distance only) on every other listed cell. It checks
+what the kit's deck does not:
 
 * every MOS gate lies within 10 um of a contacted tap of its own well, an
   NMOS outside NWell of a ptap and a PMOS of an ntap in its own NWell

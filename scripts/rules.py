@@ -119,10 +119,11 @@ def guard_ring(layout, cell, found):
     return []
 
 
-def check(path, name, distance):
+def check(path, name, distance, ring=True):
     layout, cell = load(path, name)
     found = features(layout, cell)
-    return tap_distance(found, round(distance / layout.dbu), layout.dbu) + guard_ring(layout, cell, found)
+    messages = tap_distance(found, round(distance / layout.dbu), layout.dbu)
+    return messages + guard_ring(layout, cell, found) if ring else messages
 
 
 def main(argv=None):
@@ -130,6 +131,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--tap-distance", type=float, default=TAP_DISTANCE, metavar="UM")
+    parser.add_argument("--no-ring", action="store_true", help="a cell that is no block: the tap distance only")
     settings = parser.parse_args(argv)
     if not math.isfinite(settings.tap_distance) or settings.tap_distance <= 0:
         print(f"rules: tap distance {settings.tap_distance} must be a positive length in um")
@@ -137,7 +139,7 @@ def main(argv=None):
         return 2
 
     try:
-        messages = check(settings.gds, settings.cell, settings.tap_distance)
+        messages = check(settings.gds, settings.cell, settings.tap_distance, not settings.no_ring)
     except RulesError as error:
         print(f"rules: {error}")
         print("RULES FAIL")

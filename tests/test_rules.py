@@ -315,3 +315,16 @@ def test_ringtile_netlist_has_two_bits_on_one_word(tmp_path):
     for column, words in enumerate(bits):
         assert words[1:] == [f"BL1_{column}", f"BL1B_{column}", f"BL2_{column}", f"BL2B_{column}", "WL", f"SL{column}",
                              f"SLB{column}", "ML", "VDD", "VGND", "VSS", "tincup_bit"]
+
+
+# CELLS THAT ARE NO BLOCK
+def test_no_ring_option_leaves_out_only_the_ring(tmp_path):
+    block = guarded()
+    path = block.write(tmp_path / "open.gds")
+    assert not passes(rules(path))
+    assert passes(rules(path, "--no-ring"))
+
+
+def test_no_ring_option_still_checks_the_tap_distance(tmp_path):
+    result = rules(distance_case(tmp_path, 10005, ring=False), "--no-ring")
+    assert not passes(result)
