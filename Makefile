@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic pex captable rules signoff sizing datasheets test check-env clean
+.PHONY: all gds schematic benches pex captable rules signoff sizing datasheets test check-env clean
 
 all: signoff
 
@@ -22,6 +22,9 @@ gds: check-env
 
 schematic: check-env
 	bash scripts/netlist.sh $(SCHEMATICS)
+
+benches: check-env
+	bash scripts/benches.sh
 
 # KLayout-PEX needs Python 3.12, so it lives in an environment of its own.
 $(KPEX): scripts/kpex-requirements.txt
@@ -39,7 +42,7 @@ captable: pex
 	signoff extract build/magic_reference.toml tincup_bit
 	$(PYTHON) scripts/captable.py build/pex/tincup_bit.spice build/extracted/tincup_bit.spice --largest 10
 
-signoff: pex
+signoff: pex benches
 	signoff run signoff/tincup_cells.toml
 
 sizing: check-env
@@ -55,7 +58,7 @@ rules: gds
 datasheets: schematic
 	bash scripts/datasheets.sh -j $(JOBS)
 
-test: pex
+test: pex benches
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
 	$(MAKE) sizing

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -138,9 +139,9 @@ def stand_in(tmp_path, cell, **values):
     return folder
 
 
-def nominal(cell, parameter):
+def nominal(cell, *parameters):
     datasheet = load(ROOT / "cace" / f"{cell}.yaml")
-    datasheet["parameters"] = {parameter: datasheet["parameters"][parameter]}
+    datasheet["parameters"] = {name: datasheet["parameters"][name] for name in parameters}
     for name, value in (("corner", "tt"), ("vdd", 1.2), ("temperature", 27)):
         datasheet["default_conditions"][name]["enumerate"] = [value]
     return datasheet
@@ -225,3 +226,53 @@ def test_a_footer_without_an_operating_point_fails(tmp_path, parameter):
     result, _ = run_script(tmp_path, nominal("tincup_footer", parameter), cell)
     assert result.returncode != 0
     assert "CACE exited with 1" in result.stderr
+
+
+# BIT
+def results(document, section):
+    """Rows of one result table of a datasheet document, as dictionaries of column title and text."""
+    lines = document.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0].splitlines()
+    table = [line for line in lines if line.startswith("|") and not line.startswith("|---")]
+    titles = [cell.strip() for cell in table[0].strip("|").split("|")]
+    return [dict(zip(titles, (cell.strip() for cell in line.strip("|").split("|")))) for line in table[1:]]
+
+
+def test_bit_benches_name_nets_of_the_bit():
+    # A hierarchical name that matches no net of the bit makes a new top-level node, and the
+    # bench would force a node that nothing else is tied to.
+    nets = set(re.findall(r"lab=(\w+)", (ROOT / "xschem" / "tincup_bit.sch").read_text()))
+    testbenches = sorted((ROOT / "cace" / "templates").glob("tb_bit_*.sch"))
+    assert len(testbenches) == 3, testbenches
+    for testbench in testbenches:
+        named = set(re.findall(r"\bx\w+\.(\w+)", testbench.read_text(), re.IGNORECASE))
+        assert named, f"{testbench.name} names no inner node"
+        assert {name.upper() for name in named} <= nets, f"{testbench.name}: {named - nets}"
+
+
+def test_bit_hold_snm_agrees_with_the_sizing_study(tmp_path):
+    # The study's figure at tt is 488.4 mV (python3 sizing/run.py cell, in build/sizing/cell.txt).
+    # The two need not agree exactly. The study sets its sizes as parameters of a netlist written by
+    # hand (sizing/cells.spice) and traces each inverter alone, while CACE takes the sizes and
+    # connections drawn in xschem/tincup_bit.sch and forces a node of the whole bit, where the other
+    # inverter and a compare gate also hang. CACE also rounds its figure to 1 mV.
+    result, document = run_script(tmp_path, nominal("tincup_bit", "snm"))
+    assert result.returncode == 0, result.stderr
+    (row,) = results(document, "Static noise margin")
+    assert float(row["Hold SNM (mV)"]) == pytest.approx(488.4, rel=0.05)
+
+
+@pytest.mark.parametrize("node", ["D1", "D2"])
+def test_the_weaker_half_sets_the_bit(tmp_path, node):
+    # 100 kOhm from VDD and 5 fF to VSS on one storage node weaken that half alone. The intact bit
+    # gives 488 mV hold SNM, 423 mV write trip and 35 ps write time at tt (doc/datasheet/tincup_bit.md),
+    # and the loaded half 372 mV, 396 mV and 86 ps.
+    cell = stand_in(tmp_path, "tincup_bit", LOADED=node)
+    for part in ("tincup_store", "tincup_compare"):
+        shutil.copy(ROOT / "xschem" / f"{part}.sch", cell)
+        shutil.copy(ROOT / "xschem" / f"{part}.sym", cell)
+    datasheet = nominal("tincup_bit", "snm", "write_trip", "write_time")
+    result, document = run_script(tmp_path, datasheet, cell)
+    assert result.returncode == 0, result.stderr
+    assert float(results(document, "Static noise margin")[0]["Hold SNM (mV)"]) < 0.9 * 488.4, document
+    assert float(results(document, "Write trip")[0]["Write trip, 0 over 1 (mV)"]) < 0.97 * 422.8, document
+    assert float(results(document, "Write time")[0]["Write time, 0 over 1 (ns)"]) > 1.5 * 0.03547, document
