@@ -24,7 +24,7 @@ schematic: check-env
 	bash scripts/netlist.sh $(SCHEMATICS)
 
 benches: check-env
-	bash scripts/benches.sh
+	bash scripts/netlist.sh -t -o build/benches snm write
 
 # KLayout-PEX needs Python 3.12, so it lives in an environment of its own.
 $(KPEX): scripts/kpex-requirements.txt

@@ -132,8 +132,10 @@ First review
        SNM.
      - Every storage node set, a ``lost_states`` count held at 0.
      - Every sizing testbench sets each storage node with .ic and prints
-       the count, which was 0 in every run (``make -C sizing``). The
-       project row comes with the signed-off testbenches.
+       the count, which was 0 in every run (``make -C sizing``). The bit's
+       sign-off benches (snm and write) set every storage node and print
+       ``lost_states``, which the project rows snm_lost_states and
+       write_lost_states of ``signoff/tincup_cells.toml`` hold at 0.
    * - DR12
      - low
      - No storable value misses every key after power-on.

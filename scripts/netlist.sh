@@ -3,17 +3,19 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 out=build/schematic
+benches=0
 
-while getopts "o:" option; do
+while getopts "o:t" option; do
   case $option in
     o) out=$OPTARG ;;
-    *) echo "usage: $0 [-o DIR] CELL [CELL ...]" >&2; exit 2 ;;
+    t) benches=1 ;;
+    *) echo "usage: $0 [-o DIR] [-t] NAME [NAME ...]" >&2; exit 2 ;;
   esac
 done
 shift $((OPTIND - 1))
 
 if [ $# -eq 0 ]; then
-  echo "usage: $0 [-o DIR] CELL [CELL ...]" >&2
+  echo "usage: $0 [-o DIR] [-t] NAME [NAME ...]" >&2
   exit 2
 fi
 
@@ -39,16 +41,24 @@ state=$(mktemp -d "$out/.xschem-state.XXXXXX")
 trap 'rm -rf "$state"' EXIT
 mkdir -p "$state/.xschem" "$state/tmp"
 
-# NETLIST EACH CELL
+# NETLIST EACH CELL OR TESTBENCH
+# With -t each name is a testbench xschem/tb/tb_NAME.sch, the top level of a plain deck that
+# instantiates a project cell, and not a subcircuit.
 status=0
 for cell in "$@"; do
   if [[ ! $cell =~ ^[A-Za-z0-9_]+$ ]]; then
-    echo "netlist.sh: bad cell name '$cell'" >&2
+    echo "netlist.sh: bad name '$cell'" >&2
     status=1
     continue
   fi
 
-  schematic=xschem/$cell.sch
+  if [ $benches -eq 1 ]; then
+    schematic=xschem/tb/tb_$cell.sch
+    subcircuit=0
+  else
+    schematic=xschem/$cell.sch
+    subcircuit=1
+  fi
   netlist=$out/$cell.spice
   rm -f "$netlist"
 
@@ -60,18 +70,21 @@ for cell in "$@"; do
 
   if ! HOME=$state TMPDIR=$state/tmp xschem -n -s -q -x \
       --rcfile xschem/xschemrc \
-      --tcl "set top_is_subckt 1; set undo_type memory; set XSCHEM_TMP_DIR {$state/tmp}" \
+      --tcl "set top_is_subckt $subcircuit; set undo_type memory; set XSCHEM_TMP_DIR {$state/tmp}" \
       -o "$out" -N "$cell.spice" "$schematic" < /dev/null; then
-    echo "netlist.sh: xschem failed on $cell" >&2
+    echo "netlist.sh: xschem failed on $schematic" >&2
     status=1
     continue
   fi
 
   if [ ! -s "$netlist" ]; then
-    echo "netlist.sh: xschem wrote no netlist for $cell" >&2
+    echo "netlist.sh: xschem wrote no netlist for $schematic" >&2
     status=1
-  elif ! grep -Eq "^\.subckt $cell( |$)" "$netlist"; then
+  elif [ $benches -eq 0 ] && ! grep -Eq "^\.subckt $cell( |$)" "$netlist"; then
     echo "netlist.sh: $netlist has no .subckt $cell line" >&2
+    status=1
+  elif [ $benches -eq 1 ] && ! grep -Eq "^x[A-Za-z0-9_]* .* tincup_[a-z]+$" "$netlist"; then
+    echo "netlist.sh: $netlist instantiates no project cell" >&2
     status=1
   elif grep -q "IS MISSING" "$netlist"; then
     echo "netlist.sh: $netlist has unresolved symbols" >&2

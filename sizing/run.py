@@ -974,17 +974,20 @@ MATCH_GATE_DRAINS = 3  # minimum-width drains on MATCH
 NOT_RUN = re.compile(r"no such variable|is not available|cannot evaluate", re.IGNORECASE)
 
 
-class PeripheryJob(Job):
-    """A run whose log may not hold a warning of a vector that was never made."""
+def read_counted(log, count):
+    """Figures of a log that holds no warning of a vector that was never made, and prints count."""
+    for line in log.splitlines():
+        if NOT_RUN.search(line):
+            raise MeasurementError(f"ngspice could not evaluate: {line.strip()!r}")
+    figures = parse(log)
+    if count not in figures:
+        raise MeasurementError(f"printed no {count}")
+    return figures
 
+
+class PeripheryJob(Job):
     def read(self, log):
-        for line in log.splitlines():
-            if NOT_RUN.search(line):
-                raise MeasurementError(f"ngspice could not evaluate: {line.strip()!r}")
-        figures = parse(log)
-        if "periphery.lost_states" not in figures:
-            raise MeasurementError("printed no periphery.lost_states")
-        return figures
+        return read_counted(log, "periphery.lost_states")
 
 
 def periphery_sizes(overrides=None):
@@ -2020,13 +2023,7 @@ def footer_params(sizes):
 
 class FooterJob(Job):
     def read(self, log):
-        for line in log.splitlines():
-            if NOT_RUN.search(line):
-                raise MeasurementError(f"ngspice could not evaluate: {line.strip()!r}")
-        figures = parse(log)
-        if "footer.lost_states" not in figures:
-            raise MeasurementError("printed no footer.lost_states")
-        return figures
+        return read_counted(log, "footer.lost_states")
 
 
 class Footer:

@@ -227,7 +227,7 @@ STUDY = {"hold_mv": 488.4, "read_mv": 209.4}  # tt, from the study's butterfly (
 
 def test_schematic_snm_at_tt_matches_the_study():
     deck = ROOT / "build" / "benches" / "snm.spice"
-    assert deck.is_file(), "build/benches/snm.spice is missing; run bash scripts/benches.sh"
+    assert deck.is_file(), "build/benches/snm.spice is missing; run make benches"
     result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "snm", "--corner", "tt", "--schematic",
                              "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     line = next((line for line in result.stdout.splitlines() if line.startswith("snm tt:")), "")
@@ -235,3 +235,30 @@ def test_schematic_snm_at_tt_matches_the_study():
     for name, expected in STUDY.items():
         assert name in figures, result.stdout[-2000:]
         assert float(figures[name]) == pytest.approx(expected, rel=0.03)
+
+
+def datasheet_hold_snm(corner="tt", vdd="1.2", temperature="27"):
+    """Hold SNM in mV at one condition of the bit's CACE datasheet (doc/datasheet/tincup_bit.md)."""
+    text = (ROOT / "doc" / "datasheet" / "tincup_bit.md").read_text()
+    section = text.split("## Static noise margin", 1)[1]
+    for line in section.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[:3] == [vdd, corner, temperature]:
+            return float(cells[3])
+    raise AssertionError(f"the datasheet has no hold SNM at {corner}, {vdd} V, {temperature} C")
+
+
+def test_extracted_hold_snm_agrees_with_the_datasheet():
+    # CACE runs the schematic, with the kit's default junction areas, and rounds to 1 mV; sign-off runs the
+    # extracted bit, whose drawn junctions and wire capacitance leave a DC butterfly almost unchanged.
+    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "snm", "--corner", "tt",
+                             "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    line = next((line for line in result.stdout.splitlines() if line.startswith("snm tt:")), "")
+    figures = dict(re.findall(r"(\w+)=([-+\d.eE]+)", line))
+    assert "hold_mv" in figures, result.stdout[-2000:]
+    assert float(figures["hold_mv"]) == pytest.approx(datasheet_hold_snm(), rel=0.05)
+
+
+def test_datasheet_reader_refuses_a_missing_condition():
+    with pytest.raises(AssertionError, match="no hold SNM"):
+        datasheet_hold_snm(corner="nokit")

@@ -28,7 +28,7 @@ KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` c
 | CACE 2.13 | the cells' datasheets (`make datasheets`, cace/ and doc/datasheet) |
 | Python 3.11 with pytest and klayout | the tests |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The bit's SNM and write testbenches (xschem/tb, netlisted by `make benches` into build/benches) are judged by `signoff run` on the extracted bit. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout of the project
 
