@@ -990,14 +990,14 @@ class PeripheryJob(Job):
         return read_counted(log, "periphery.lost_states")
 
 
-def periphery_sizes(overrides=None):
-    """Width and length in um of every role, from tincup.floorplan.SIZES and any overrides in nm."""
+def role_sizes(roles, overrides=None):
+    """Width and length in um of each role, from tincup.floorplan.SIZES and any overrides in nm."""
     table = {**floorplan.SIZES, **(overrides or {})}
-    missing = [role for role in ROLES if role not in table]
+    missing = [role for role in roles if role not in table]
     if missing:
         raise MeasurementError(f"tincup.floorplan.SIZES has no {', '.join(missing)}")
     sizes = {}
-    for role in ROLES:
+    for role in roles:
         try:
             width, length = table[role]
         except (TypeError, ValueError):
@@ -1006,6 +1006,10 @@ def periphery_sizes(overrides=None):
             raise MeasurementError(f"SIZES[{role!r}] = {table[role]} is below the kit's 0.15/0.13 um")
         sizes[role] = (width / 1000, length / 1000)
     return sizes
+
+
+def periphery_sizes(overrides=None):
+    return role_sizes(ROLES, overrides)
 
 
 def parse_size(text):
@@ -1905,20 +1909,7 @@ FOOTER_CANDIDATES = {
 
 
 def footer_sizes(overrides=None):
-    """Width and length in um of the footer roles, from tincup.floorplan.SIZES and any overrides in nm."""
-    table = {**floorplan.SIZES, **(overrides or {})}
-    sizes = {}
-    for role in FOOTER_ROLES:
-        if role not in table:
-            raise MeasurementError(f"tincup.floorplan.SIZES has no {role}")
-        try:
-            width, length = table[role]
-        except (TypeError, ValueError):
-            raise MeasurementError(f"SIZES[{role!r}] is not a (width, length) pair") from None
-        if width < 150 or length < 130:
-            raise MeasurementError(f"SIZES[{role!r}] = {table[role]} is below the kit's 0.15/0.13 um")
-        sizes[role] = (width / 1000, length / 1000)
-    return sizes
+    return role_sizes(FOOTER_ROLES, overrides)
 
 
 def signoff_corners(path=SIGNOFF_CELLS):

@@ -38,3 +38,18 @@ def simulate(folder, deck, **extra):
     assert result.returncode == 0, log[-2000:]
     assert not re.search(r"(?im)^\s*error", log), log[-2000:]
     return {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
+
+
+def scratch_root(monkeypatch, tmp_path, study, bit):
+    """Points the study at a scratch root with a stand-in kit and the extracted bit; returns its build/pex."""
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* stand-in\n")
+    pex = tmp_path / "build" / "pex"
+    pex.mkdir(parents=True)
+    shutil.copy(bit, pex / "tincup_bit.spice")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build" / "sizing")
+    monkeypatch.setattr(study, "PEX", pex)
+    return pex

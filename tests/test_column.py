@@ -1,15 +1,13 @@
-import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
 
+import study
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "column"
 
-spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "sizing" / "run.py")
-sizing = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sizing)
+sizing = study.sizing()
 
 VDD = 1.2
 KNOWN_ML_F = 12e-15  # per match line in known_tile.spice
@@ -250,16 +248,7 @@ def column_logs(energy=None, delay=None, charge=None, kick=None):
 @pytest.fixture
 def fake_study(monkeypatch, tmp_path):
     """The column study with its runs served from a table, on the extracted-bit stand-in of bit.spice."""
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* stand-in\n")
-    pex = tmp_path / "build" / "pex"
-    pex.mkdir(parents=True)
-    shutil.copy(CASES / "bit.spice", pex / "tincup_bit.spice")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setattr(sizing, "ROOT", tmp_path)
-    monkeypatch.setattr(sizing, "BUILD", tmp_path / "build" / "sizing")
-    monkeypatch.setattr(sizing, "PEX", pex)
+    pex = study.scratch_root(monkeypatch, tmp_path, sizing, CASES / "bit.spice")
     logs = {}
     monkeypatch.setattr(sizing, "simulate", lambda folder, top, timeout=None: logs[folder.name])
     return logs

@@ -471,16 +471,7 @@ def fake_figures(name):
 @pytest.fixture
 def fake_study(monkeypatch, tmp_path):
     """The periphery study with its runs served from fake_figures, changed by the test's table."""
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* stand-in\n")
-    pex = tmp_path / "build" / "pex"
-    pex.mkdir(parents=True)
-    shutil.copy(COLUMN / "bit.spice", pex / "tincup_bit.spice")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setattr(sizing, "ROOT", tmp_path)
-    monkeypatch.setattr(sizing, "BUILD", tmp_path / "build" / "sizing")
-    monkeypatch.setattr(sizing, "PEX", pex)
+    pex = study.scratch_root(monkeypatch, tmp_path, sizing, COLUMN / "bit.spice")
     monkeypatch.setattr(sizing.floorplan, "SIZES", {**sizing.floorplan.SIZES, **{
         role: (round(width * 1000), round(length * 1000)) for role, (width, length) in CHOSEN.items()}})
     changes = {}
