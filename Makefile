@@ -45,7 +45,7 @@ captable: pex
 signoff: pex benches
 	signoff run signoff/tincup_cells.toml
 
-sizing: check-env
+sizing: check-env schematic
 	$(MAKE) -C sizing
 
 # The project's own layout rules: tap distance on every cell with devices, and a closed guard ring

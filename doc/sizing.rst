@@ -43,8 +43,15 @@ alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
 Benches
 -------
 
-The benches share the subcircuits in ``sizing/cells.spice``. The runner
-writes a header for each run with the corner section of ``cornerMOSlv.lib``,
+The benches simulate the cells of the xschem netlist of ``tincup_bit``
+(``make schematic``). Before any run, the runner copies ``tincup_bit``,
+``tincup_store`` and ``tincup_compare`` from it into ``build/sizing/cells.spice``
+with every width and length turned into a parameter, and cuts the butterfly's
+half inverter out of ``tincup_store`` (the three devices on node D). It stops
+if a schematic size is not the study's chosen one, so the study and the
+sign-off benches simulate one circuit. The butterfly and the write-trip
+wrapper, which hold sources and no device, are in ``sizing/benchcells.spice``.
+The runner writes a header for each run with the corner section of ``cornerMOSlv.lib``,
 the temperature, ``vdd`` and every device size, and then includes the bench.
 
 ==========================  ==================================================
@@ -267,22 +274,26 @@ The spread below comes from ``python3 sizing/run.py mismatch``
 and 20 samples per row. Read SNM and write time use 20 copies of the bench
 circuit in one run, so each copy draws its own deviations. The write trip
 uses one run per sample, seeded 12 to 31, for the reason given under
-problems. The other runs are seeded 11.
+problems. The other runs are seeded 11. The figures come from the run made
+after the study took its cells from the xschem netlist. The devices are now
+read in the schematic's order, so a seed draws its deviations onto other
+devices than before and the spread moved by a few mV. The nominal figures
+did not change.
 
 =============  =========  ========  =========  ========  ========
 Figure         Corner     Mean      Sigma      Min       Max
 =============  =========  ========  =========  ========  ========
-read SNM (mV)  ff_cold    210.3     7.4        198.9     222.9
-read SNM (mV)  fs_hot     167.5     6.1        156.4     178.3
-write trip     sf_cold    275.9     26.2       230.9     334.6
+read SNM (mV)  ff_cold    210.6     4.5        204.2     218.4
+read SNM (mV)  fs_hot     168.2     7.6        150.2     180.0
+write trip     sf_cold    267.8     26.2       228.2     308.7
 (mV)
-write time     sf_cold    0.048     0.002      0.044     0.054
+write time     sf_cold    0.048     0.002      0.044     0.053
 (ns)
-write time     ss_cold    0.049     0.002      0.045     0.055
+write time     ss_cold    0.049     0.003      0.045     0.055
 (ns)
 =============  =========  ========  =========  ========  ========
 
-The weakest sample is 96 mV above the read SNM limit and 171 mV above the
+The weakest sample is 90 mV above the read SNM limit and 168 mV above the
 write trip limit, so the 40-sample rows of the sign-off are expected to pass.
 The sign-off's own 40-sample runs were not made here.
 
@@ -363,12 +374,12 @@ Mismatch uses 20 copies of the half in one run at VGND = 0.6 V, seeded 11.
 Corner     Nominal   Min       Mean      Sigma     Max
            (mV)      (mV)      (mV)      (mV)      (mV)
 =========  ========  ========  ========  ========  ========
-ss_cold    200.0     180.3     192.1     7.9       205.9
-sf_cold    151.8     130.9     144.8     10.2      169.5
+ss_cold    200.0     181.2     191.6     7.4       206.0
+sf_cold    151.8     130.8     142.9     9.2       162.0
 =========  ========  ========  ========  ========  ========
 
 The probe shows that the 60 mV hold SNM holds at every probed corner up to
-VGND = 0.7 V nominally and at 0.6 V in every mismatch sample (worst 130.9 mV
+VGND = 0.7 V nominally and at 0.6 V in every mismatch sample (worst 130.8 mV
 at sf_cold), and that it is first lost nominally at VGND = 0.765 V at
 sf_cold. The level that the diode footer settles at, and the other halves of
 a segment, are outside this probe.

@@ -18,6 +18,7 @@ PEX = ROOT / "build" / "pex"
 sys.path.insert(0, str(ROOT))
 from tincup import floorplan  # noqa: E402
 from tincup.spice import KIT_DEVICES, NetlistError, number, split_instance, subcircuits  # noqa: E402
+from tincup.studycells import study_cells  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 27),
@@ -131,7 +132,7 @@ class Job:
         self.params = params
         self.seed = seed
         self.overrides = overrides or {}
-        self.includes = [SIZING / "cells.spice"] if includes is None else includes
+        self.includes = [BUILD / "cells.spice", SIZING / "benchcells.spice"] if includes is None else includes
         self.files = files or {}
         self.figures = {}
         self.error = None
@@ -200,6 +201,23 @@ def run_all(jobs, workers):
     if failed:
         raise MeasurementError(f"{len(failed)} of {len(done)} runs failed")
     return done
+
+
+def chosen_sizes():
+    return {**STORE, "wcd": COMPARE_WIDTH, "wcs": COMPARE_WIDTH, "lcmp": 0.13}
+
+
+def write_cells():
+    """The bit, store and compare stack from their xschem netlist, with sizes as parameters."""
+    schematic = ROOT / "build" / "schematic" / "tincup_bit.spice"
+    if not schematic.is_file():
+        raise MeasurementError(f"{schematic} is missing (make schematic)")
+    try:
+        text = study_cells(schematic.read_text(), chosen_sizes())
+    except NetlistError as error:
+        raise MeasurementError(f"{schematic}: {error}") from None
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "cells.spice").write_text(text)
 
 
 def store_params(store):
@@ -2308,6 +2326,10 @@ def main(argv=None):
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
     studies = list(STUDIES) if args.study == "all" else [args.study]
+    try:
+        write_cells()
+    except MeasurementError as error:
+        sys.exit(f"sizing: {error}")
     failed = []
     for study in studies:
         # Remove the old figures first, so a failed study leaves none behind.

@@ -36,12 +36,12 @@ VSLB5 slb5 0 0
 BSEARCH search 0 V=v(sl0)+v(slb0)
 
 * BITS
-X0 ml sl0 slb0 bl bl bl bl wl vdd vgnd vss bit
-X1 ml sl1 slb1 bl bl bl bl wl vdd vgnd vss bit
-X2 ml sl2 slb2 bl bl bl bl wl vdd vgnd vss bit
-X3 ml sl3 slb3 bl bl bl bl wl vdd vgnd vss bit
-X4 ml sl4 slb4 bl bl bl bl wl vdd vgnd vss bit
-X5 ml sl5 slb5 bl bl bl bl wl vdd vgnd vss bit
+X0 bl bl bl bl wl sl0 slb0 ml vdd vgnd vss tincup_bit
+X1 bl bl bl bl wl sl1 slb1 ml vdd vgnd vss tincup_bit
+X2 bl bl bl bl wl sl2 slb2 ml vdd vgnd vss tincup_bit
+X3 bl bl bl bl wl sl3 slb3 ml vdd vgnd vss tincup_bit
+X4 bl bl bl bl wl sl4 slb4 ml vdd vgnd vss tincup_bit
+X5 bl bl bl bl wl sl5 slb5 ml vdd vgnd vss tincup_bit
 
 * STORED VALUES (bit 0 per key0, 1, 0, 1, 0, X)
 .ic v(x0.d1)={(1-key0)*vdd} v(x0.d1b)={key0*vdd} v(x0.d2)={key0*vdd} v(x0.d2b)={(1-key0)*vdd}

@@ -14,12 +14,12 @@ VML ml 0 PWL(0 0 0.5n 0 {0.5n+tramp} {vdd})
 VSL sl 0 PWL(0 0 2n 0 {2n+tramp} {vdd})
 VSLB slb 0 0
 
-X0 ml sl slb bl bl bl bl wl vdd vgnd vss bit
-X1 ml sl slb bl bl bl bl wl vdd vgnd vss bit
-X2 ml sl slb bl bl bl bl wl vdd vgnd vss bit
-X3 ml sl slb bl bl bl bl wl vdd vgnd vss bit
-X4 ml sl slb bl bl bl bl wl vdd vgnd vss bit
-X5 ml sl slb bl bl bl bl wl vdd vgnd vss bit
+X0 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
+X1 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
+X2 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
+X3 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
+X4 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
+X5 bl bl bl bl wl sl slb ml vdd vgnd vss tincup_bit
 
 .ic v(x0.d1)={d1*vdd} v(x0.d1b)={(1-d1)*vdd} v(x0.d2)={d2*vdd} v(x0.d2b)={(1-d2)*vdd}
 .ic v(x1.d1)={d1*vdd} v(x1.d1b)={(1-d1)*vdd} v(x1.d2)={d2*vdd} v(x1.d2b)={(1-d2)*vdd}

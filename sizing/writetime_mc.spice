@@ -15,26 +15,26 @@ VBL2 bl2 0 {vdd}
 VBL2B bl2b 0 0
 VWL wl 0 PWL(0 0 {twl} 0 {twl+tedge} {vdd})
 
-X1 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X2 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X3 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X4 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X5 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X6 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X7 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X8 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X9 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X10 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X11 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X12 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X13 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X14 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X15 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X16 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X17 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X18 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X19 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
-X20 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
+X1 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X2 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X3 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X4 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X5 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X6 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X7 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X8 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X9 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X10 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X11 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X12 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X13 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X14 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X15 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X16 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X17 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X18 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X19 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
+X20 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
 .ic v(x1.d1)={vdd} v(x1.d1b)=0 v(x1.d2)=0 v(x1.d2b)={vdd}
 .ic v(x2.d1)={vdd} v(x2.d1b)=0 v(x2.d2)=0 v(x2.d2b)={vdd}
 .ic v(x3.d1)={vdd} v(x3.d1b)=0 v(x3.d2)=0 v(x3.d2b)={vdd}

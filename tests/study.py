@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from tincup.studycells import study_cells
+
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)")
 VDD = 1.2
@@ -27,7 +29,9 @@ def simulate(folder, deck, **extra):
               **study.store_params(study.STORE), **extra}
     lines = ["study cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    lines += [f".include {ROOT / 'sizing' / 'cells.spice'}", f".include {deck}", ".end"]
+    (folder / "cells.spice").write_text(study_cells((ROOT / "build" / "schematic" / "tincup_bit.spice").read_text(),
+                                                    study.chosen_sizes()))
+    lines += [".include cells.spice", f".include {ROOT / 'sizing' / 'benchcells.spice'}", f".include {deck}", ".end"]
     (folder / "top.cir").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
@@ -41,13 +45,16 @@ def simulate(folder, deck, **extra):
 
 
 def scratch_root(monkeypatch, tmp_path, study, bit):
-    """Points the study at a scratch root with a stand-in kit and the extracted bit; returns its build/pex."""
+    """Points the study at a scratch root with a stand-in kit, the bit's schematic and its extraction; returns build/pex."""
     kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
     kit.mkdir(parents=True)
     (kit / ".spiceinit").write_text("* stand-in\n")
     pex = tmp_path / "build" / "pex"
     pex.mkdir(parents=True)
     shutil.copy(bit, pex / "tincup_bit.spice")
+    schematic = tmp_path / "build" / "schematic"
+    schematic.mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "schematic" / "tincup_bit.spice", schematic)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.setattr(study, "ROOT", tmp_path)
     monkeypatch.setattr(study, "BUILD", tmp_path / "build" / "sizing")

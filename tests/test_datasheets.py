@@ -251,10 +251,9 @@ def test_bit_benches_name_nets_of_the_bit():
 
 def test_bit_hold_snm_agrees_with_the_sizing_study(tmp_path):
     # The study's figure at tt is 488.4 mV (python3 sizing/run.py cell, in build/sizing/cell.txt).
-    # The two need not agree exactly. The study sets its sizes as parameters of a netlist written by
-    # hand (sizing/cells.spice) and traces each inverter alone, while CACE takes the sizes and
-    # connections drawn in xschem/tincup_bit.sch and forces a node of the whole bit, where the other
-    # inverter and a compare gate also hang. CACE also rounds its figure to 1 mV.
+    # The two need not agree exactly. The study traces the half inverter cut out of the store alone,
+    # while CACE forces a node of the whole bit, where the other inverter and a compare gate also
+    # hang. CACE also rounds its figure to 1 mV.
     result, document = run_script(tmp_path, nominal("tincup_bit", "snm"))
     assert result.returncode == 0, result.stderr
     (row,) = results(document, "Static noise margin")

@@ -156,7 +156,7 @@ def test_joined_ports_come_from_the_configuration():
 # PROBED NODES (design review DR7)
 PROBE = re.compile(r"v\((x\w+)\.(\w+)\)", re.I)
 INSTANCE = re.compile(r"^(x\w+)\s.*\s(\w+)\s*$", re.I | re.M)
-STAND_INS = {"bit": "tincup_bit"}  # the sizing study's subcircuit for each listed cell
+STAND_INS = {"tincup_bit": "tincup_bit"}  # the subcircuit that the study instantiates for each listed cell
 
 
 def probed(deck):

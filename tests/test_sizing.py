@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -44,6 +45,9 @@ def fake_ngspice(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.setattr(sizing, "ROOT", tmp_path)
     monkeypatch.setattr(sizing, "BUILD", tmp_path / "build" / "sizing")
+    schematic = tmp_path / "build" / "schematic"
+    schematic.mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "schematic" / "tincup_bit.spice", schematic)
     logs = {}
     monkeypatch.setattr(sizing, "simulate", lambda folder, top, timeout=None: logs[folder.name])
     return logs

@@ -3,7 +3,7 @@ sizing known capacitance
 
 * Each bit is a linear 3 fF on ML and 1.5 fF on SL. The storage nodes only
 * carry the .ic levels of the bench.
-.subckt bit ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss
+.subckt tincup_bit bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss
 CML ml vss 3f
 CSL sl vss 1.5f
 CD1 d1 vss 1f

@@ -8,7 +8,7 @@ R1 d s 1g
 .subckt sg13_lv_nmos d g s b w=1u l=1u ng=1 m=1
 R1 d s 1g
 .ends
-.subckt bit ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss
+.subckt tincup_bit bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss
 CD1 d1 vss 1f
 CD1B d1b vss 1f
 CD2 d2 vss 1f

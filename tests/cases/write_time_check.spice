@@ -13,7 +13,7 @@ VBL2 bl2 0 {vdd}
 VBL2B bl2b 0 0
 VWL wl 0 PWL(0 0 {twl} 0 {twl+tedge} {vdd})
 
-X1 ml sl slb bl1 bl1b bl2 bl2b wl vdd vgnd vss bit
+X1 bl1 bl1b bl2 bl2b wl sl slb ml vdd vgnd vss tincup_bit
 .ic v(x1.d1)={vdd} v(x1.d1b)=0 v(x1.d2)=0 v(x1.d2b)={vdd}
 
 .control

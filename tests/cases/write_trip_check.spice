@@ -12,13 +12,13 @@ VBELOW below 0 {trip-margin}
 VABOVE above 0 {trip+margin}
 
 * WRITE 0 OVER 1
-XZB zbq zbqb below high wl vdd vgnd vss store
-XZA zaq zaqb above high wl vdd vgnd vss store
+XZB below high wl zbq zbqb vdd vgnd vss tincup_store
+XZA above high wl zaq zaqb vdd vgnd vss tincup_store
 .ic v(zbq)={vdd} v(zbqb)=0 v(zaq)={vdd} v(zaqb)=0
 
 * WRITE 1 OVER 0
-XOB obq obqb high below wl vdd vgnd vss store
-XOA oaq oaqb high above wl vdd vgnd vss store
+XOB high below wl obq obqb vdd vgnd vss tincup_store
+XOA high above wl oaq oaqb vdd vgnd vss tincup_store
 .ic v(obq)=0 v(obqb)={vdd} v(oaq)=0 v(oaqb)={vdd}
 
 .control

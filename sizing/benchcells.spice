@@ -1,0 +1,17 @@
+* BUTTERFLY PAIR
+* Both curves are traced in axes turned by 45 degrees (Seevinck). The sweep
+* node sv carries X - Y, and each half inverter closes its loop through an
+* E source, which is stable because the inverter gain is negative.
+.subckt butterfly sv wl bl vdd vgnd vss
+XA xa ya bl wl vdd vgnd vss halfinv
+EXA xa 0 VOL='v(ya) + v(sv)'
+XB yb xb bl wl vdd vgnd vss halfinv
+EYB yb 0 VOL='v(xb) - v(sv)'
+BSIDE side 0 V='(v(xa) + v(ya) - v(xb) - v(yb))/2'
+.ends
+
+* STORAGE HALF STORING 1
+.subckt tripcell bl blb wl vdd vgnd vss
+XS bl blb wl q qb vdd vgnd vss tincup_store
+.nodeset v(q)={vdd} v(qb)=0
+.ends
