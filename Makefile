@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic benches pex captable rules signoff sizing datasheets test check-env clean
+.PHONY: all gds schematic benches pex captable rules signoff sizing datasheets leakage test check-env clean
 
 all: signoff
 
@@ -54,6 +54,11 @@ RULED := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tin
 rules: gds
 	$(PYTHON) scripts/rules.py build/gds/tincup_ringtile.gds tincup_ringtile
 	for cell in $(RULED); do $(PYTHON) scripts/rules.py --no-ring build/gds/$$cell.gds $$cell || exit 1; done
+
+# Tables and plot of doc/leakage.rst, from the sign-off leakage bench at every corner
+leakage: pex
+	signoff sim signoff/tincup_cells.toml leak
+	$(PYTHON) scripts/leakage.py report build/signoff/tincup_cells.sim.leak/spec/leak
 
 datasheets: schematic
 	bash scripts/datasheets.sh -j $(JOBS)

@@ -231,8 +231,11 @@ Drawn bit and energy plan
      - A leakage bench that holds ML at vdd counts a missing stack's
        on-current as leakage.
      - ML at 0 V where the key misses the stored value.
-     - The leakage study (``tincup:study:leakage`` in
-       ``signoff/pending``).
+     - The leakage bench (``python3 scripts/leakage.py bench``, doc/leakage.rst)
+       holds ML at 0 V on a miss. ``tests/test_leakage_bench.py`` reads an ML
+       current below 100 pA for stored 0 with key 1 at tt, and more than 1 uA
+       from the same bench with ML held at VDD. subthreshold_fit_high and
+       subthreshold_fit_low pass at every corner in ``signoff run``.
    * - DR16
      - high
      - An alpha C V^2 cross-check that reads wire capacitors only misses the

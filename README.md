@@ -11,7 +11,7 @@ Two commands, from the project's root:
     make          # builds every layout, netlist and extraction, then runs sign-off
     make test     # builds them, runs the tests, the layout rules, the sizing study, the datasheets and sign-off
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest, the klayout module and CACE from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. CI runs `.ci/run`, which installs what the tests need (pytest, the klayout module, NumPy and CACE from PyPI, make and rsync from Debian), runs `make test` and prints the open items.
 
 KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` creates a virtual environment for it in `build/kpex-venv` from the pinned list in `scripts/kpex-requirements.txt`. It takes `python3.12` from pyenv's 3.12.1 (set `PYTHON312` to use another).
 
@@ -28,7 +28,7 @@ KLayout-PEX needs Python 3.12 while the project runs on Python 3.11, so `make` c
 | CACE 2.13 | the cells' datasheets (`make datasheets`, cace/ and doc/datasheet) |
 | Python 3.11 with pytest and klayout | the tests |
 
-The bit's SNM and write testbenches (xschem/tb, netlisted by `make benches` into build/benches) are judged by `signoff run` on the extracted bit. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+The bit's SNM and write testbenches (xschem/tb, netlisted by `make benches` into build/benches) are judged by `signoff run` on the extracted bit (doc/benches.rst). So is its leakage bench (`python3 scripts/leakage.py bench`), which fits the subthreshold equation at every corner. `make leakage` writes its tables and plot for doc/leakage.rst. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Layout of the project
 
@@ -38,9 +38,9 @@ The bit's SNM and write testbenches (xschem/tb, netlisted by `make benches` into
 | `tincup/cells/` | one generator for each cell, and the tilers of the bit and the two-word tile |
 | `xschem/` | schematics and symbols |
 | `sizing/` | the sizing study's decks and runner |
-| `scripts/` | the layout build, xschem netlisting, the extraction flow (`pex.py`), the capacitance table and the tile's schematic writer |
+| `scripts/` | the layout build, xschem netlisting, the extraction flow (`pex.py`), the capacitance table, the tile's schematic writer and the leakage bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the sizing, layout and extraction notes, and the design review's findings with the test or run that covers each |
+| `doc/` | the sizing, layout, extraction, testbench and leakage notes, and the design review's findings with the test or run that covers each |
 | `tests/` | pytest cases |
 
 Built files go to `build/` and are never committed: `build/gds`, `build/schematic`, `build/pex`, `build/sizing` and `build/signoff`.
