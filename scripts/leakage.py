@@ -3,15 +3,14 @@ import argparse
 import json
 import math
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from tincup import ngspice  # noqa: E402
 from tincup.leakage import LeakageError, extremes, fit, fitted_ratio, frame, kind, read_raw  # noqa: E402
-from tincup.spice import KIT_DEVICES, NetlistError, number, split_instance, subcircuits  # noqa: E402
+from tincup.spice import NetlistError, extracted_devices, number  # noqa: E402
 
 CELL = "tincup_bit"
 PORTS = ["BL1", "BL1B", "BL2", "BL2B", "WL", "SL", "SLB", "ML", "VDD", "VGND", "VSS"]
@@ -56,25 +55,11 @@ def case_name(state, bias, search):
 def cell_devices(text):
     """(name, model, [d, g, s, b], width um, length um) of every device of the cell."""
     try:
-        cell = subcircuits(text)[CELL]
-    except KeyError:
-        raise BenchError(f"the netlist has no .subckt {CELL}") from None
-    except NetlistError as error:
-        raise BenchError(f"cannot read the netlist: {error}") from None
-    if cell.ports != PORTS:
-        raise BenchError(f"{CELL} has the ports {' '.join(cell.ports)}, the bench drives {' '.join(PORTS)}")
-    devices = []
-    for line in cell.lines:
-        words = line.split()
-        letter = words[0][0].upper()
-        if letter == "C":
-            continue
-        if letter != "X":
-            raise BenchError(f"the bench can't take '{line}': a DC bench needs devices and capacitors only")
-        nets, model, parameters = split_instance(words[1:])
-        if model not in KIT_DEVICES or len(nets) != 4:
-            raise BenchError(f"'{line}' is not a four-terminal kit device")
-        devices.append((words[0], model, nets, number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6))
+        _, devices, _ = extracted_devices(text, CELL, PORTS)
+        devices = [(name, model, nets, number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6)
+                   for name, nets, model, parameters in devices]
+    except (NetlistError, KeyError) as error:
+        raise BenchError(f"cannot take the netlist: {error}") from None
     if not devices:
         raise BenchError(f"{CELL} holds no device")
     missing = [net for net in STORAGE if not any(net in nets for _, _, nets, _, _ in devices)]
@@ -216,22 +201,20 @@ def case_figures(plot, index, devices, fits, vdd):
 
 # RUNS
 def simulate(folder, deck):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {TIMEOUT} s on {deck}") from None
-    log = result.stdout + result.stderr
-    (folder / (Path(deck).stem + ".log")).write_text(log)
+        log = ngspice.run(folder, deck, TIMEOUT, Path(deck).stem + ".log")
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{deck}: {error}") from None
+
+    # ngspice exits 0 after an error inside .control, so the log is searched too
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck}: {errors[:3] or result.returncode}")
+    if errors:
+        raise BenchError(f"ngspice failed on {deck}: {errors[:3]}")
 
 
 def bench(folder, header, netlist, corner, temp, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    ngspice.copy_spiceinit(folder)
     devices = cell_devices(Path(netlist).read_text())
     types = device_types(devices)
 

@@ -3,9 +3,7 @@ import argparse
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,8 +14,8 @@ BUILD = ROOT / "build" / "sizing"
 PEX = ROOT / "build" / "pex"
 
 sys.path.insert(0, str(ROOT))
-from tincup import floorplan  # noqa: E402
-from tincup.spice import KIT_DEVICES, NetlistError, number, split_instance, subcircuits  # noqa: E402
+from tincup import floorplan, ngspice  # noqa: E402
+from tincup.spice import NetlistError, cell_with_ports, extracted_devices, number, split_instance  # noqa: E402
 from tincup.studycells import study_cells  # noqa: E402
 
 CORNERS = {
@@ -102,22 +100,10 @@ def parse(log):
 
 
 def simulate(folder, top, timeout=TIMEOUT):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
     try:
-        result = subprocess.run(["ngspice", "-b", str(top)], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        partial = [text.decode(errors="replace") if isinstance(text, bytes) else text or ""
-                   for text in (expired.stdout, expired.stderr)]
-        log.write_text("".join(partial))
-        raise MeasurementError(f"ngspice timed out after {timeout} s") from None
-    except OSError as error:
-        raise MeasurementError(f"cannot start ngspice ({error})") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exit {result.returncode}")
-    return result.stdout + result.stderr
+        return ngspice.run(folder, top, timeout, "ngspice.log")
+    except ngspice.SimulationError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def um(value):
@@ -140,8 +126,7 @@ class Job:
     def write(self):
         folder = BUILD / "runs" / self.name
         folder.mkdir(parents=True, exist_ok=True)
-        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-        shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        ngspice.copy_spiceinit(folder)
         for name, text in self.files.items():
             (folder / name).write_text(text)
         section, vdd, temp = CORNERS[self.corner]
@@ -207,15 +192,19 @@ def chosen_sizes():
     return {**STORE, "wcd": COMPARE_WIDTH, "wcs": COMPARE_WIDTH, "lcmp": 0.13}
 
 
-def write_cells():
+def cells_text():
     """The bit, store and compare stack from their xschem netlist, with sizes as parameters."""
     schematic = ROOT / "build" / "schematic" / "tincup_bit.spice"
     if not schematic.is_file():
         raise MeasurementError(f"{schematic} is missing (make schematic)")
     try:
-        text = study_cells(schematic.read_text(), chosen_sizes())
+        return study_cells(schematic.read_text(), chosen_sizes())
     except NetlistError as error:
         raise MeasurementError(f"{schematic}: {error}") from None
+
+
+def write_cells():
+    text = cells_text()
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "cells.spice").write_text(text)
 
@@ -570,37 +559,17 @@ def key_bits(key):
 
 def read_cell(text, name, ports):
     try:
-        cells = subcircuits(text)
+        return cell_with_ports(text, name, ports)
     except NetlistError as error:
-        raise MeasurementError(f"cannot read the netlist ({error})") from None
-    if name not in cells:
-        raise MeasurementError(f"the netlist has no .subckt {name}")
-    cell = cells[name]
-    if [port.upper() for port in cell.ports] != [port.upper() for port in ports]:
-        raise MeasurementError(f"{name} has the ports {' '.join(cell.ports)}, not {' '.join(ports)}")
-    return cell
+        raise MeasurementError(str(error)) from None
 
 
 def read_extracted(text, name, ports):
     """Kit devices as (name, nets, model, parameters) and capacitors as (name, net, net, farads)."""
-    cell = read_cell(text, name, ports)
-    devices, capacitors = [], []
-    for line in cell.lines:
-        words = line.split()
-        kind = words[0][0].upper()
-        if kind == "X":
-            try:
-                nets, model, params = split_instance(words[1:])
-            except NetlistError as error:
-                raise MeasurementError(str(error)) from None
-            if model not in KIT_DEVICES or len(nets) != 4:
-                raise MeasurementError(f"{name}: not a kit MOS device: '{line}'")
-            devices.append((words[0], [net.upper() for net in nets], model, params))
-        elif kind == "C" and len(words) == 4:
-            capacitors.append((words[0], words[1].upper(), words[2].upper(), spice_value(words[3])))
-        else:
-            raise MeasurementError(f"{name} holds only kit devices and capacitors, not '{line}'")
-    return cell, devices, capacitors
+    try:
+        return extracted_devices(text, name, ports)
+    except NetlistError as error:
+        raise MeasurementError(str(error)) from None
 
 
 class Tile:

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from tincup.studycells import study_cells
+from tincup import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)")
@@ -24,13 +24,12 @@ def simulate(folder, deck, **extra):
     """Run a deck at tt with the study's chosen sizes and return its printed figures."""
     study = sizing()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    ngspice.copy_spiceinit(folder)
     params = {**study.compare_params(study.COMPARE_WIDTH, study.COMPARE_WIDTH),
               **study.store_params(study.STORE), **extra}
     lines = ["study cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    (folder / "cells.spice").write_text(study_cells((ROOT / "build" / "schematic" / "tincup_bit.spice").read_text(),
-                                                    study.chosen_sizes()))
+    (folder / "cells.spice").write_text(study.cells_text())
     lines += [".include cells.spice", f".include {ROOT / 'sizing' / 'benchcells.spice'}", f".include {deck}", ".end"]
     (folder / "top.cir").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,

@@ -248,7 +248,7 @@ def column_logs(energy=None, delay=None, charge=None, kick=None):
 @pytest.fixture
 def fake_study(monkeypatch, tmp_path):
     """The column study with its runs served from a table, on the extracted-bit stand-in of bit.spice."""
-    pex = study.scratch_root(monkeypatch, tmp_path, sizing, CASES / "bit.spice")
+    study.scratch_root(monkeypatch, tmp_path, sizing, CASES / "bit.spice")
     logs = {}
     monkeypatch.setattr(sizing, "simulate", lambda folder, top, timeout=None: logs[folder.name])
     return logs

@@ -1,6 +1,4 @@
-import math
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 

@@ -11,7 +11,7 @@ from tincup.leakage import CRITICAL_CURRENT
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "pex" / "tincup_bit.spice"
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 TT = {"corner": "tt", "temp": 27.0, "vdd": 1.2}
 
 spec = importlib.util.spec_from_file_location("leakage_bench", ROOT / "scripts" / "leakage.py")
@@ -62,8 +62,8 @@ def test_matching_and_masked_cases_hold_the_match_line_high(report):
         assert item["ml"] == expected, item["case"]
 
 
-# ONE OPERATING POINT BY HAND
-def test_fitted_equation_of_one_off_pull_down_by_hand(report):
+# ONE OPERATING POINT OUTSIDE THE FIT CODE
+def test_fitted_equation_of_one_off_pull_down_outside_the_fit_code(report):
     device = next(device for device in case(report, "X/mask/off")["devices"]
                   if leakage.role(device["nets"]) == "pull-down D1B")
     assert device["off"] and device["vds"] == pytest.approx(TT["vdd"], abs=1e-3)
@@ -73,9 +73,9 @@ def test_fitted_equation_of_one_off_pull_down_by_hand(report):
     amplitude = CRITICAL_CURRENT * parameters["width"] / parameters["length"]
     exponent = (device["vgs"] - parameters["vto"] - parameters["body"] * device["vsb"]
                 + parameters["dibl"] * device["vds"]) / (parameters["slope"] * vt)
-    by_hand = amplitude * math.exp(exponent) * (1 - math.exp(-device["vds"] / vt))
-    assert device["fitted"] == pytest.approx(by_hand, rel=1e-6)
-    assert device["channel"] == pytest.approx(by_hand, rel=0.25)
+    expected = amplitude * math.exp(exponent) * (1 - math.exp(-device["vds"] / vt))
+    assert device["fitted"] == pytest.approx(expected, rel=1e-6)
+    assert device["channel"] == pytest.approx(expected, rel=0.25)
 
 
 def test_device_currents_add_up_to_each_source(report):
@@ -120,7 +120,7 @@ def test_a_netlist_without_the_bit_fails():
 
 def test_a_resistor_in_the_bit_fails():
     text = EXTRACTED.read_text().replace("\n.ends", "\nR1 VDD VSS 1meg\n.ends")
-    with pytest.raises(leakage.BenchError, match="devices and capacitors only"):
+    with pytest.raises(leakage.BenchError, match="only kit devices and capacitors"):
         leakage.cell_devices(text)
 
 
@@ -132,7 +132,7 @@ def test_ports_in_another_order_fail():
 
 def test_a_failed_simulation_stops_the_bench(tmp_path, monkeypatch):
     broken = tmp_path / "header.spice"
-    broken.write_text(".lib /nonexistent/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    broken.write_text(f".lib {tmp_path / 'missing' / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": broken, "SIGNOFF_NETLIST": EXTRACTED,
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"}.items():
         monkeypatch.setenv(name, str(value))

@@ -471,7 +471,7 @@ def fake_figures(name):
 @pytest.fixture
 def fake_study(monkeypatch, tmp_path):
     """The periphery study with its runs served from fake_figures, changed by the test's table."""
-    pex = study.scratch_root(monkeypatch, tmp_path, sizing, COLUMN / "bit.spice")
+    study.scratch_root(monkeypatch, tmp_path, sizing, COLUMN / "bit.spice")
     monkeypatch.setattr(sizing.floorplan, "SIZES", {**sizing.floorplan.SIZES, **{
         role: (round(width * 1000), round(length * 1000)) for role, (width, length) in CHOSEN.items()}})
     changes = {}

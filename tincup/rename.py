@@ -41,7 +41,7 @@ def xref_from_lvsdb(path, cell):
     if xref is None:
         raise NetlistError(f"{path} holds no cross-reference")
     for circuits in xref.each_circuit_pair():
-        layout, schematic = circuits.first(), circuits.second()
+        layout = circuits.first()
         if layout is None or layout.name != cell:
             continue
         if circuits.status() != db.NetlistCrossReference.Match:

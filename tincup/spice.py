@@ -161,3 +161,37 @@ def nets_of(text, top):
         seen.update(dict.fromkeys(nets))
     return cell.ports, list(seen)
 
+
+
+def cell_with_ports(text, name, ports):
+    """The .subckt `name` of a netlist, which must have exactly these ports in this order."""
+    try:
+        cells = subcircuits(text)
+    except NetlistError as error:
+        raise NetlistError(f"cannot read the netlist ({error})") from None
+    if name not in cells:
+        raise NetlistError(f"the netlist has no .subckt {name}")
+    cell = cells[name]
+    if [port.upper() for port in cell.ports] != [port.upper() for port in ports]:
+        raise NetlistError(f"{name} has the ports {' '.join(cell.ports)}, not {' '.join(ports)}, which the bench drives")
+    return cell
+
+
+def extracted_devices(text, name, ports):
+    """An extracted cell, its kit devices as (name, nets, model, parameters) and its capacitors as
+    (name, net, net, farads), with every net in upper case."""
+    cell = cell_with_ports(text, name, ports)
+    devices, capacitors = [], []
+    for line in cell.lines:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "X":
+            nets, model, parameters = split_instance(words[1:])
+            if model not in KIT_DEVICES or len(nets) != 4:
+                raise NetlistError(f"{name}: not a kit MOS device: '{line}'")
+            devices.append((words[0], [net.upper() for net in nets], model, parameters))
+        elif kind == "C" and len(words) == 4:
+            capacitors.append((words[0], words[1].upper(), words[2].upper(), number(words[3])))
+        else:
+            raise NetlistError(f"{name} holds only kit devices and capacitors, not '{line}'")
+    return cell, devices, capacitors

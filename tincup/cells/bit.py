@@ -16,6 +16,16 @@ def height(sizes=SIZES):
     return 2 * store.geometry(sizes)["height"] + compare.geometry(sizes)["height"]
 
 
+def column_ports(canvas, columns, top):
+    """Bit-line and search-line pins of each column, from the bottom to `top`, for a tiler of bits."""
+    for column in range(columns):
+        x = column * COLUMN_WIDTH
+        for net in ("BL1", "BL1B", "BL2", "BL2B"):
+            canvas.pin("Metal2", f"{net}_{column}", (x + track(net) - 100, 0, x + track(net) + 100, top))
+        for net in ("SL", "SLB"):
+            canvas.pin(SEARCH_LAYER, f"{net}{column}", (x + search(net) - 100, 0, x + search(net) + 100, top))
+
+
 def build(layout, sizes=SIZES, name=NAME, parts=None):
     parts = parts or {"store": store.build(layout, sizes), "compare": compare.build(layout, sizes)}
     canvas = Canvas(layout, name)

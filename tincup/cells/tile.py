@@ -1,5 +1,5 @@
 from ..draw import Canvas, db
-from ..floorplan import COLUMN_WIDTH, SEARCH_LAYER, SIZES, search, track
+from ..floorplan import COLUMN_WIDTH, SIZES
 from . import bit, compare, store
 
 NAME = "tincup_tile"
@@ -28,12 +28,7 @@ def build(layout, sizes=SIZES, name=NAME, part=None):
 
     # COLUMN PORTS
     top, width = WORDS * height, BITS * COLUMN_WIDTH
-    for column in range(BITS):
-        x = column * COLUMN_WIDTH
-        for net in ("BL1", "BL1B", "BL2", "BL2B"):
-            canvas.pin("Metal2", f"{net}_{column}", (x + track(net) - 100, 0, x + track(net) + 100, top))
-        for net in ("SL", "SLB"):
-            canvas.pin(SEARCH_LAYER, f"{net}{column}", (x + search(net) - 100, 0, x + search(net) + 100, top))
+    bit.column_ports(canvas, BITS, top)
 
     # WORD PORTS
     lower, middle = store.geometry(sizes)["height"], compare.geometry(sizes)["height"]
