@@ -10,7 +10,7 @@ KPEX := $(KPEX_VENV)/bin/kpex
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all gds schematic benches pex captable rules signoff sizing datasheets leakage test check-env clean
+.PHONY: all gds schematic benches pex captable rules signoff sizing datasheets leakage views test check-env clean
 
 all: signoff
 
@@ -60,7 +60,11 @@ leakage: pex
 	signoff sim signoff/tincup_cells.toml leak
 	$(PYTHON) scripts/leakage.py report build/signoff/tincup_cells.sim.leak/spec/leak
 
-datasheets: schematic
+# Pictures of the bit and the ring tile for doc/integration.rst
+views: gds
+	klayout -zz -r scripts/render.py -rd gds=build/gds -rd out=doc/images
+
+datasheets: pex
 	bash scripts/datasheets.sh -j $(JOBS)
 
 test: pex benches

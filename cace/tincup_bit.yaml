@@ -2,12 +2,14 @@ name: tincup_bit
 description: 16T bit of TINCUP, two 6T storage halves and the compare stack
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -77,6 +79,10 @@ parameters:
     display: Static noise margin
     description: Butterfly SNM of each storage half with WL low (hold) and with WL and the bit lines at VDD (read), the lesser of the two halves
     unit: mV
+    stand_ins:
+      - element: BHA1, BHA2, BHB1, BHB2, BRA1, BRA2, BRB1, BRB2
+        value: the other node plus or minus sv
+        reason: each B source forces one inverter's input of one half so that its instance traces one butterfly curve
     spec:
       hold_snm:
         display: Hold SNM
@@ -97,6 +103,10 @@ parameters:
     display: Write trip
     description: Bit-line level at which each half flips in a DC sweep of BL1 and BL2 (writing 0) and then of BL1B and BL2B (writing 1), with WL at VDD, the lower of the two halves
     unit: mV
+    stand_ins:
+      - element: BBL1, BBL1B, BBL2, BBL2B
+        value: 0 V to VDD
+        reason: ideal bit-line drivers, so the trip level is the cell's own
     spec:
       write_trip_zero:
         display: Write trip, 0 over 1
@@ -117,6 +127,13 @@ parameters:
     display: Write time
     description: From WL at 50% of VDD to the crossing of the storage nodes, the later of the two halves, with WL and the bit lines driven by ideal sources and a 50 ps WL edge
     unit: ns
+    stand_ins:
+      - element: bit-line sources
+        value: 0 V and VDD
+        reason: ideal write drivers with no bit-line capacitance or resistance
+      - element: VWL
+        value: 50 ps edge
+        reason: ideal word-line driver
     spec:
       write_time_zero:
         display: Write time, 0 over 1

@@ -2,12 +2,14 @@ name: tincup_compare
 description: Compare stack of the TINCUP bit, two data and search device pairs on the match line
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -61,6 +63,13 @@ parameters:
     display: Miss current
     description: Current drawn from ML held at half of VDD with one pair conducting (data and search gate at VDD, the other pair off)
     unit: uA
+    stand_ins:
+      - element: VMLA, VMLB
+        value: VDD/2
+        reason: ML held halfway through its discharge, so both pairs are compared at one level
+      - element: gate sources
+        value: 0 V or VDD
+        reason: ideal storage nodes and search lines
     spec:
       miss_current_first:
         display: Miss current, D1 and SLB
@@ -84,7 +93,11 @@ parameters:
   leakage:
     display: Leakage
     description: Current drawn from ML held at VDD with SL and SLB low, for D1 at VDD and D2 low (data device on) and for both low (data devices off)
-    unit: nA
+    unit: pA
+    stand_ins:
+      - element: VMLON, VMLOFF
+        value: VDD
+        reason: ML held by its precharge device in standby
     spec:
       leakage_data_on:
         display: Leakage, data device on

@@ -2,12 +2,15 @@ name: tincup_footer
 description: Three-NMOS footer of a TINCUP segment, with active, retention and cut-off modes set by ACT and RET
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
+loads: [tincup_tile]
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -51,8 +54,21 @@ default_conditions:
 parameters:
   vgnd:
     display: VGND by mode
-    description: Operating point of VGND with 30 nA drawn from VDD into VGND in place of the leakage of six bits, the order seen at tt and 125 °C. The current falls to zero within about 0.1 V of VDD, as the bits cannot lift VGND above their supply
+    description: Operating point of VGND with the leakage of one word of six extracted bits in standby, and the current that the footer sinks in retention
     unit: mV
+    stand_ins:
+      - element: xtilea, xtiler, xtilec
+        value: word 0 of build/pex/tincup_tile.spice, storing 1 in every bit
+        reason: the six bits of a segment on the footer's VGND, with their own extracted leakage
+      - element: bit-line and match-line labels
+        value: VDD
+        reason: bit lines precharged and match lines held by their precharge devices, as in standby
+      - element: word-line and search-line labels
+        value: 0 V
+        reason: word and search lines low, as in standby
+      - element: VGND1 of each tile
+        value: 0 V
+        reason: word 1 stands on a footer of its own, and touches word 0 only through lines that are held
     spec:
       vgnd_active:
         display: VGND, active
@@ -72,17 +88,28 @@ parameters:
           value: any
         maximum:
           value: any
+      load_retention:
+        display: Word leakage, retention
+        unit: pA
+        minimum:
+          value: any
+        maximum:
+          value: any
     tool:
       ngspice:
         template: tb_footer_vgnd.sch
         format: ascii
         suffix: .data
-        variables: [vgnd_active, vgnd_retention, vgnd_cutoff]
+        variables: [vgnd_active, vgnd_retention, vgnd_cutoff, load_retention]
 
   on_resistance:
     display: On-resistance
     description: VGND over the current in active mode, with 100 uA driven into VGND
     unit: Ω
+    stand_ins:
+      - element: IVGND
+        value: 100 uA
+        reason: a fixed current well above the leakage, so the main switch is measured in its linear region
     spec:
       on_resistance:
         display: On-resistance
@@ -100,7 +127,11 @@ parameters:
   leakage:
     display: Leakage at 0.3 V
     description: Current sunk by the footer with VGND held at 0.3 V, in retention and in cut-off
-    unit: nA
+    unit: pA
+    stand_ins:
+      - element: VHOLDRETENTION, VHOLDCUTOFF
+        value: 0.3 V
+        reason: a fixed VGND, so that the footers' own leakage is compared at one level near the retention level
     spec:
       leakage_retention:
         display: Leakage, retention

@@ -2,12 +2,14 @@ name: tincup_precharge
 description: Match-line precharge, keeper and sense inverter of a TINCUP segment
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -53,6 +55,10 @@ parameters:
     display: Sense trip
     description: ML level at which MISS passes 50% of VDD, with ML swept from 0 V to VDD and PREB high
     unit: mV
+    stand_ins:
+      - element: VML
+        value: 0 V to VDD
+        reason: ideal source that overrides the keeper
     spec:
       sense_trip:
         display: Sense trip
@@ -71,6 +77,10 @@ parameters:
     display: Precharge time
     description: From PREB at 50% of VDD to ML at 90% of VDD, with ML starting at 0 V and loaded with 12 fF. The limit is the 1.0 ns precharge phase of the search cycle
     unit: ns
+    stand_ins:
+      - element: CML
+        value: 12 fF
+        reason: about the match line of one word, 12.8 fF of wire and devices in the energy study (doc/sizing.rst)
     spec:
       precharge_time:
         display: Precharge time
@@ -86,6 +96,13 @@ parameters:
   static:
     display: Keeper and leakage
     description: Keeper current into ML held at VDD - 0.1 V, and the current drawn from VDD with ML at VDD, both with PREB high
+    stand_ins:
+      - element: VMLK
+        value: VDD - 0.1 V
+        reason: ML held 0.1 V below its precharged level, where the keeper must hold it
+      - element: VMLL
+        value: VDD
+        reason: ML held at its precharged level
     spec:
       keeper_current:
         display: Keeper hold current
@@ -96,7 +113,7 @@ parameters:
           value: any
       leakage:
         display: Leakage from VDD
-        unit: nA
+        unit: pA
         minimum:
           value: any
         maximum:

@@ -2,12 +2,14 @@ name: tincup_sldriver
 description: Search-line driver of one TINCUP bit column, SL = EVAL & SK & !SM and SLB = EVAL & !SK & !SM
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -61,6 +63,10 @@ parameters:
     display: Search-line delay
     description: From EVAL at 50% of VDD to the selected line at 50% of VDD, with 20 fF on SL and on SLB and 50 ps EVAL edges
     unit: ps
+    stand_ins:
+      - element: C0, C1, C2, C3
+        value: 20 fF
+        reason: about one search line over 16 words, 19.2 fF of wire and gates in the energy study (doc/sizing.rst)
     spec:
       sl_rise:
         display: SL rise delay
@@ -102,28 +108,28 @@ parameters:
         maximum:
           value: 0
       standby_sk0_sm0:
-        unit: nA
+        unit: pA
         display: Standby current, SK 0 and SM 0
         minimum:
           value: any
         maximum:
           value: any
       standby_sk0_sm1:
-        unit: nA
+        unit: pA
         display: Standby current, SK 0 and SM 1
         minimum:
           value: any
         maximum:
           value: any
       standby_sk1_sm0:
-        unit: nA
+        unit: pA
         display: Standby current, SK 1 and SM 0
         minimum:
           value: any
         maximum:
           value: any
       standby_sk1_sm1:
-        unit: nA
+        unit: pA
         display: Standby current, SK 1 and SM 1
         minimum:
           value: any

@@ -2,12 +2,14 @@ name: tincup_store
 description: 6T storage half of the TINCUP bit
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ..
   schematic: xschem
   templates: cace/templates
   netlist: build/cace/netlist
+  layout: build/gds
   runs: build/cace/runs
 
 pins:
@@ -65,6 +67,10 @@ parameters:
     display: Static noise margin
     description: Butterfly SNM with WL low (hold) and with WL, BL and BLB at VDD (read)
     unit: mV
+    stand_ins:
+      - element: BHA, BHB, BRA, BRB
+        value: the other node plus or minus sv
+        reason: each B source forces one inverter's input so that its instance traces one butterfly curve
     spec:
       hold_snm:
         display: Hold SNM
@@ -85,6 +91,10 @@ parameters:
     display: Write trip
     description: Bit-line level at which the half flips in a DC sweep of BL (writing 0) and then of BLB (writing 1), with WL at VDD
     unit: mV
+    stand_ins:
+      - element: BBL, BBLB
+        value: 0 V to VDD
+        reason: ideal bit-line drivers, so the trip level is the cell's own
     spec:
       write_trip_zero:
         display: Write trip, 0 over 1
@@ -105,6 +115,13 @@ parameters:
     display: Write time
     description: From WL at 50% of VDD to the crossing of D and DB, with WL and the bit lines driven by ideal sources and a 50 ps WL edge
     unit: ns
+    stand_ins:
+      - element: bit-line sources
+        value: 0 V and VDD
+        reason: ideal write drivers with no bit-line capacitance or resistance
+      - element: VWL
+        value: 50 ps edge
+        reason: ideal word-line driver
     spec:
       write_time_zero:
         display: Write time, 0 over 1

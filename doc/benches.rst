@@ -54,9 +54,29 @@ ff_cold  1.08      440.2     193.6     368.0     0.051
 Known differences
 -----------------
 
-* At the hot corners the bench's read SNM is lower than the sizing study's
-  (ff_hot 154 against 243 mV, fs_hot 138 against 173 mV), also on the
-  schematic. Hold SNM, write trip and the cold corners agree within about
-  1%. The cause has not been found.
+* The sizing study's read SNM once read higher than this bench's at the
+  hot corners (ff_hot 243 against 154 mV), because the study took the
+  largest gap over its whole sweep, including the tails past the stable
+  points (design review DR22). The study now counts only points whose loop
+  nodes lie within the supply. ``tests/test_snm_method.py`` holds the
+  study, this bench on the schematic and a transfer-curve computation to
+  one another within 2% at tt, ff_hot and fs_hot. At every corner the
+  study's read SNM (``make -C sizing``, ``build/sizing/cell.txt``) and this
+  bench on the schematic (``signoff sim signoff/tincup_cells.toml snm
+  --schematic --samples 0``) now agree within 0.1 mV:
+
+  =======  ========  ========
+  Corner   Study     Bench
+           (mV)      (mV)
+  =======  ========  ========
+  tt       209.41    209.35
+  ss_hot   194.39    194.32
+  ss_cold  226.52    226.44
+  ff_hot   154.34    154.32
+  ff_cold  212.93    212.88
+  sf_cold  240.63    240.60
+  fs_hot   137.94    137.91
+  tt_hot   178.67    178.65
+  =======  ========  ========
 * A write that never happens prints the window (about 2.3 ns) as its time,
   so a bit that cannot be written fails the 2 ns row.

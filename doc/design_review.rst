@@ -4,7 +4,8 @@ Design review findings
 The design review of the plan found DR1 to DR12 before any design work, and
 a second reading of the plan and the specification raised five more cases
 (R2.1 to R2.5). The findings on the first drawn bit and on the revised
-energy plan (DR13 to DR21) came after the first extraction. Each row names the test or run that covers the finding now, or the
+energy plan (DR13 to DR21) came after the first extraction, and DR22 to
+DR28 from measurements on the landed cells and a review of the block plan. Each row names the test or run that covers the finding now, or the
 part that will carry it where that part is not built yet. Every open item
 also stands in ``signoff/pending``.
 
@@ -153,19 +154,23 @@ Second review
    :widths: 6 34 30 30
 
    * - Case
-     - Case
+     - Finding
      - Status
      - Covered by
    * - R2.1
      - Retention SNM is sampled for mismatch only at ss_hot, while retention
        VGND is highest at the cold corners.
-     - Not built yet. A project row for 40 samples at ss_cold and sf_cold
-       comes with the footer.
+     - Open. A project row for 40 samples at ss_cold and sf_cold comes with
+       the segments' retention testbench.
      - ``python3 sizing/run.py review`` (run by ``make test``) holds VGND
        fixed on one storage half. The nominal SNM stays above 60 mV up to
        0.7 V of VGND at ss_cold, sf_cold, ss_hot and fs_hot, and 20 samples
-       at 0.6 V gave at least 131 mV at sf_cold. VGND from the footer is not
-       simulated yet.
+       at 0.6 V gave at least 131 mV at sf_cold. ``python3 sizing/run.py
+       footer`` takes VGND from the settled operating point of the drawn
+       footer with the extracted tile. Retention VGND is highest at ss_cold
+       (205 mV) and sf_cold (196 mV), and the nominal retention SNM of the
+       weakest half is at least 372 mV at every corner. Mismatch with the
+       settled VGND is not simulated yet.
    * - R2.2
      - WSEL, WD and WM have no setup or hold around WE, so ending a write
        can corrupt another word.
@@ -303,3 +308,66 @@ Extraction
        assembled, chosen with measured time, memory and capacitance.
      - The segments (``tincup:pex:block_extraction`` in
        ``signoff/pending``). ``make pex`` takes the halo as ``PEX_HALO``.
+
+Third review and the block plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR22
+     - high
+     - The study's read SNM took the largest gap over the whole sweep, so
+       past the stable points it read the tail (242.8 mV at ff_hot) where
+       the sign-off bench reads the lobe (154.3 mV).
+     - Only sweep points whose loop nodes lie within the supply count, in
+       the study's butterflies, the footer study's retention butterflies
+       and the CACE testbenches.
+     - ``tests/test_snm_method.py`` holds the study, the sign-off bench on
+       the schematic and a transfer-curve computation in turned axes to one
+       another within 2% at tt, ff_hot and fs_hot, and applies
+       ``tests/faults/snm_whole_sweep.patch`` (the old formula) to a copy
+       of the study, which must fail that agreement at ff_hot.
+   * - DR23
+     - high
+     - The search-energy table stands 0.02 fJ under the 8 fJ row on an
+       estimated block allowance.
+     - At least 1 fJ of margin bought in the cells before the block is
+       tiled.
+     - Open (``tincup:study:column_aims`` in ``signoff/pending``). The
+       compact precharge cell and the mirrored columns carry it.
+   * - DR24
+     - high
+     - A shorter halo moves the search-line capacitance by -15% to +23%.
+     - The block is extracted by word-row windows at the default halo.
+     - Open (``tincup:pex:block_extraction`` in ``signoff/pending``).
+   * - DR25
+     - high
+     - A latch that closes when EVAL falls still toggles MATCH.
+     - The plain NOR compared with a register that captures on EVAL
+       falling, and MATCH's window defined from the chosen form.
+     - Open (``tincup:cells:tincup_matchgate`` and
+       ``tincup:spec:match_timing`` in ``signoff/pending``).
+   * - DR26
+     - high
+     - Windows around each leaf cell cost more than a flat run.
+     - Windows of whole word rows, cut only at row boundaries.
+     - Open (``tincup:pex:block_extraction``).
+   * - DR27
+     - high
+     - A coupling across a cell boundary is counted twice.
+     - Cross-row capacitors at half value in each template.
+     - Open (``tincup:pex:block_extraction``).
+   * - DR28
+     - medium
+     - The small-array check can't test interior templates, and a cut
+       shared diffusion changes the devices.
+     - Cuts only at word-row boundaries, devices from the block's own
+       uncut LVS netlist.
+     - Open (``tincup:pex:block_extraction``).

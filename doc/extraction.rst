@@ -127,8 +127,25 @@ KLayout-PEX is the extraction that matches the geometry.
 Run time
 --------
 
-On this machine, ``make pex`` took 8 s for tincup_store, 8 s for
-tincup_compare, 11 s for tincup_bit and 93 s for the 12-bit tincup_tile,
-each single-threaded, as printed by ``scripts/pex.py``. At the kit's halo the
-2.5D engine costs 8 s a bit, so the block's extraction is planned with the
-segments (design review DR21).
+The times below are those that ``scripts/pex.py`` printed in a CI run on a
+clean clone of commit 4c3d581 (``HOME=$(mktemp -d) CI=true bash .ci/run``, ``JOBS=2``, two cells at a
+time on a machine with eight cores). Each cell runs single-threaded, and the
+times include the kit's KLayout LVS and the renaming.
+
+================  ========
+Cell              Time (s)
+================  ========
+tincup_store      11
+tincup_compare    10
+tincup_bit        13
+tincup_tile       119
+tincup_precharge  11
+tincup_sldriver   13
+tincup_footer     11
+tincup_ringtile   24
+================  ========
+
+A second build on the same machine with ``JOBS=4`` gave the same times
+within 10 s (129 s for the tile). At the kit's halo the 2.5D engine costs
+about 10 s a bit on the 12-bit tile, so the block's extraction is planned
+with the segments (design review DR21).

@@ -117,7 +117,9 @@ joined by the level above, where the word-line driver and the supply straps
 connect them.
 
 The tile (tincup_tile) holds two words of six bits, the upper word mirrored
-about the x axis so that the words share their VDD rail. It is the
+about the x axis as the block places odd words. The bit carries a VDD rail
+at both its lower and upper edges, so the two words share the rail at
+their common edge whether mirrored or not. It is the
 extracted column of the sizing study and the cell on which the words'
 separate virtual grounds are checked.
 
@@ -185,8 +187,8 @@ Search-line driver
 ------------------
 
 The search-line driver (tincup_sldriver) is a bit-column cell, 4.24 um wide
-and 6.85 um high at the chosen sizes, placed under each bit column at the
-block's lower edge. From the bottom up it holds the VSS rail, the output and
+and 6.75 um high between its boundaries at the chosen sizes, placed under
+each bit column at the block's lower edge. From the bottom up it holds the VSS rail, the output and
 input-inverter NMOS row, the NAND NMOS strip, the well edge, the NAND PMOS
 strip, the output and input-inverter PMOS row and the VDD rail. Each output
 device is two fingers. EVAL is the lowest device of both NAND stacks, so one

@@ -129,8 +129,9 @@ ss_cold     1.32      1.242    1.043    0
 ss_hot      1.32      1.084    1.044    0
 ff_hot      1.08      1.025    1.000    0
 ff_cold     1.08      1.020    1.003    0
-==========  ========  =======  =======  =========== The
-fitted parameters of every corner and the ratio at each are in the tables
+==========  ========  =======  =======  ===========
+
+The fitted parameters of every corner and the ratio at each are in the tables
 below. The plot shows the simulated channel current of every off device
 against its fitted current, at every corner and in every case, for the
 devices that carry at least 0.1% of their case's fitted current. The dashed

@@ -25,18 +25,22 @@ storage pull-up PMOS        4          0.15        0.13
   gives a higher write trip and needs no wider pull-down for the read SNM.
 * The pull-downs are 0.20 um, so the pull-down stays wider than the access
   device. That candidate gave the smallest cell of those simulated and still
-  passed the read SNM at fs_hot with more than 100 mV of margin.
+  passed the read SNM at fs_hot with 78 mV of margin (138 mV against 60 mV).
+  Candidates b and d keep more read SNM at fs_hot (164 and 180 mV) at the
+  cost of a larger cell and a lower write trip.
 * The pull-ups are minimum devices with L = 0.13 um. A longer pull-up
   (0.26 um) raised the write trip but cost read and hold SNM at fs_hot, and
   the write margin with 0.13 um is already more than 200 mV at sf_cold.
 
 The whole study runs with ``make -C sizing`` from the project root, with
-``PDK_ROOT`` set, and ``make test`` runs it. It took 2 min 20 s on two cores
-(``taskset -c 4,5 make -C sizing``) and writes its figures as
-``name = number`` lines to ``build/sizing/*.txt``. Each study can also be run
+``PDK_ROOT`` set, and ``make test`` runs it. It writes its figures as
+``name = number`` lines to ``build/sizing/*.txt``. The run that gave the
+figures of this note after the read SNM fix (``make -C sizing JOBS=4`` with
+all nine studies) took 4 min 58 s of wall time and 18 min 47 s of CPU time. Each study can also be run
 alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
-``segment``, ``halved``, ``cell``, ``storage``, ``mismatch``, ``review`` or
-``column``. The runner keeps at most two ngspice processes by default
+``segment``, ``halved``, ``cell``, ``storage``, ``mismatch``, ``review``,
+``column``, ``periphery`` or ``footer``. The runner keeps at most two ngspice
+processes by default
 (``--jobs``, up to 4), each single-threaded, and every run folder under
 ``build/sizing/runs`` carries its own copy of the kit's ``.spiceinit``.
 
@@ -222,7 +226,7 @@ Candidate  Corner     Hold SNM  Read SNM  Write     Write
 a          ss_cold    492       227       310       0.048
 a          sf_cold    459       241       277       0.047
 a          ff_cold    508       213       491       0.029
-a          fs_hot     409       173       459       0.035
+a          fs_hot     409       138       459       0.035
 b          ss_cold    487       244       276       0.059
 b          sf_cold    461       259       238       0.057
 b          ff_cold    511       246       437       0.032
@@ -238,7 +242,7 @@ d          fs_hot     396       180       392       0.048
 e          ss_cold    490       250       319       0.059
 e          sf_cold    469       248       317       0.054
 e          ff_cold    502       210       553       0.031
-e          fs_hot     384       142       488       0.043
+e          fs_hot     384       139       488       0.043
 =========  =========  ========  ========  ========  ========
 
 Every candidate passes every row by a wide margin, so we took the smallest,
@@ -253,11 +257,11 @@ Corner     Hold SNM  Read SNM  Write     Write
 tt         488       209       423       0.035
 ss_hot     448       194       364       0.048
 ss_cold    492       227       310       0.048
-ff_hot     452       243       561       0.030
+ff_hot     452       154       561       0.030
 ff_cold    508       213       491       0.029
 sf_cold    459       241       277       0.047
-fs_hot     409       173       459       0.035
-tt_hot     455       187       457       0.036
+fs_hot     409       138       459       0.035
+tt_hot     455       179       457       0.036
 =========  ========  ========  ========  ========
 
 The limits are 60 mV for both SNMs and the write trip, and 2.0 ns for the
@@ -275,16 +279,16 @@ and 20 samples per row. Read SNM and write time use 20 copies of the bench
 circuit in one run, so each copy draws its own deviations. The write trip
 uses one run per sample, seeded 12 to 31, for the reason given under
 problems. The other runs are seeded 11. The figures come from the run made
-after the study took its cells from the xschem netlist. The devices are now
-read in the schematic's order, so a seed draws its deviations onto other
-devices than before and the spread moved by a few mV. The nominal figures
-did not change.
+after the read SNM was limited to the sweep points whose loop nodes lie
+within the supply (design review DR22). Before that fix the study read the
+tail of the butterfly past its stable points at the hot corners, and gave
+150.2 mV as the least read SNM at fs_hot where the lobe gives 108.2 mV.
 
 =============  =========  ========  =========  ========  ========
 Figure         Corner     Mean      Sigma      Min       Max
 =============  =========  ========  =========  ========  ========
-read SNM (mV)  ff_cold    210.6     4.5        204.2     218.4
-read SNM (mV)  fs_hot     168.2     7.6        150.2     180.0
+read SNM (mV)  ff_cold    204.0     9.2        183.6     216.3
+read SNM (mV)  fs_hot     128.9     8.6        108.2     141.2
 write trip     sf_cold    267.8     26.2       228.2     308.7
 (mV)
 write time     sf_cold    0.048     0.002      0.044     0.053
@@ -293,9 +297,11 @@ write time     ss_cold    0.049     0.003      0.045     0.055
 (ns)
 =============  =========  ========  =========  ========  ========
 
-The weakest sample is 90 mV above the read SNM limit and 168 mV above the
-write trip limit, so the 40-sample rows of the sign-off are expected to pass.
-The sign-off's own 40-sample runs were not made here.
+The weakest sample is 48 mV above the read SNM limit and 168 mV above the
+write trip limit. The sign-off's 40-sample read_snm_mc row on the extracted
+bit gave 94.2 mV at fs_hot (doc/benches.rst). It draws 40 samples with the
+command's own seeds on the extracted bit, so its least sample is not the
+study's.
 
 Problems found
 --------------
@@ -319,14 +325,11 @@ Problems found
 Not run
 -------
 
-* Hold SNM in retention mode (VGND raised by the footer) and its mismatch
-  spread at ss_hot, which the footer sizing must cover.
-* Leakage of the chosen bit. The only benches with wiring are those of the
-  extracted column below.
-* Any testbench on the drawn bit. Its area is given under "Well ties" below.
-  Every device is at or near the kit's minimum width, so the area is set by
-  the PCells' diffusion ends and contacts and by the nine Metal2 tracks
-  rather than by the widths.
+The retention hold SNM, the leakage of the chosen bit and the testbenches of
+the drawn bit, which this list first named, have since been run. They are
+in "Probes for the second review" and "Footer" below, in doc/leakage.rst
+and in doc/benches.rst. Still not run on the bit are the write with the
+drawn word-line and write drivers, which comes with the block.
 
 Probes for the second review
 ----------------------------
@@ -878,11 +881,13 @@ enough NMOS raises the trip at every corner except ss_cold and sf_cold,
 where the miss is slowest. There the minimum-length lv NMOS is the
 relatively weaker device, so the minimum length gives the highest trip of
 the four, and every extra micron of gate adds to the ML load. The table
-gives the trip point of the cell and of the candidate lengths as a fraction
-of VDD.
+gives the trip point of the drawn cell in volts, and that of the candidate
+NMOS lengths as a fraction of VDD. The drawn cell has the 0.13 um NMOS, so
+its trip over VDD is the L 0.13 column.
 
 =========  =========  =========  =========  =========  =========
-Corner     Trip (V)   L 0.13     L 0.5      L 1.0      L 2.0
+Corner     Cell       L 0.13     L 0.5      L 1.0      L 2.0
+           (V)        (VDD)      (VDD)      (VDD)      (VDD)
 =========  =========  =========  =========  =========  =========
 tt         0.570      0.475      0.463      0.489      0.520
 ss_hot     0.514      0.476      0.448      0.469      0.496

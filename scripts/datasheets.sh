@@ -59,18 +59,81 @@ for datasheet in "$@"; do
     status=1
     continue
   fi
+  datasheet=$(realpath "$datasheet")
 
   runs=$work/runs/$cell
   log=$work/$cell.log
   rm -rf "$runs"
   mkdir -p "$runs"
 
-  command="cace $(realpath --relative-to="$root" "$datasheet") --source schematic -j $jobs"
+  # NETLIST AND LOADS
+  # CACE simulates the netlist in its netlist folder's pex/ when that is newer than the layout,
+  # so the KLayout-PEX netlist is copied there just before the run. A datasheet that asks for
+  # the extraction never falls back to the schematic.
+  if ! source=$(python3 - "$root" "$datasheet" << 'PREPARE'
+import shutil
+import sys
+from pathlib import Path
+
+import yaml
+
+sys.path.insert(0, sys.argv[1])
+from tincup.spice import NetlistError, cell_with_ports  # noqa: E402
+
+path = Path(sys.argv[2])
+datasheet = yaml.safe_load(path.read_text())
+name, paths = datasheet["name"], datasheet["paths"]
+root = (path.parent / paths["root"]).resolve()
+extracted = root / "build" / "pex"
+
+
+def pins(symbol):
+    if not symbol.is_file():
+        sys.exit(f"datasheets.sh: no symbol {symbol}")
+    return [line.split("name=", 1)[1].split()[0].rstrip("}") for line in symbol.read_text().splitlines()
+            if line.startswith("B 5 ")]
+
+
+def read(cell, symbol):
+    netlist = extracted / f"{cell}.spice"
+    if not netlist.is_file():
+        sys.exit(f"datasheets.sh: {name} needs the extracted netlist {netlist}, which does not exist (make pex)")
+    try:
+        cell_with_ports(netlist.read_text(), cell, pins(symbol))
+    except NetlistError as error:
+        sys.exit(f"datasheets.sh: {netlist}: {error}")
+    return netlist
+
+
+source = datasheet.get("source")
+if source == "pex":
+    netlist = read(name, root / paths["schematic"] / f"{name}.sym")
+    layout = root / paths.get("layout", "") / f"{name}.gds"
+    if "layout" not in paths or not layout.is_file():
+        sys.exit(f"datasheets.sh: {name} names no layout, which CACE needs with --source pex")
+    target = root / paths["netlist"] / "pex"
+    target.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(netlist, target / f"{name}.spice")
+elif source != "schematic":
+    sys.exit(f"datasheets.sh: {name} sets source to {source!r}, not pex or schematic")
+
+# Loads are extracted cells that a testbench includes beside the one under test.
+for cell in datasheet.get("loads", []):
+    read(cell, root / paths["templates"] / f"{cell}.sym")
+print(source)
+PREPARE
+  ); then
+    status=1
+    continue
+  fi
+
+  # CACE runs Magic in its working folder for the layout netlist that it makes beside pex/.
+  command="cace $(realpath --relative-to="$root" "$datasheet") --source $source -j $jobs"
   echo "datasheets.sh: $command"
   start=$SECONDS
-  HOME=$home TMPDIR=$home/tmp COLUMNS=160 \
-    cace "$datasheet" --source schematic -j "$jobs" --parallel-parameters 1 \
-    --run-path "$runs" --no-plot --no-progress-bar < /dev/null > "$log" 2>&1
+  (cd "$work" && HOME=$home TMPDIR=$home/tmp COLUMNS=160 \
+    cace "$datasheet" --source "$source" -j "$jobs" --parallel-parameters 1 \
+    --run-path "$runs" --no-plot --no-progress-bar < /dev/null > "$log" 2>&1)
   code=$?
   echo "datasheets.sh: $cell took $((SECONDS - start)) s, log in $log"
 
@@ -88,7 +151,7 @@ for datasheet in "$@"; do
   fi
 
   if ! python3 - "$datasheet" "$(dirname "${summaries[0]}")" "$out/$cell.md" \
-      "$command" "$version" << 'EOF'
+      "$command" "$version" << 'REPORT'
 import csv
 import math
 import sys
@@ -100,6 +163,7 @@ from cace.common.spiceunits import spice_unit_unconvert
 datasheet_path, run, target, command, version = sys.argv[1:]
 datasheet = yaml.safe_load(Path(datasheet_path).read_text())
 run = Path(run)
+name = datasheet["name"]
 
 
 def cells(line):
@@ -110,6 +174,11 @@ def title(key, spec, unit):
     return spec.get("display", key) + (f" ({unit})" if unit else "")
 
 
+def limitless(parameter, key):
+    spec = parameter["spec"][key]
+    return all(spec.get(side, {}).get("value", "any") == "any" for side in ("minimum", "maximum"))
+
+
 # CACE VERDICT
 # CACE leaves a failing result of exactly zero out of its exit code, so every row's status is read.
 rows = []
@@ -117,62 +186,82 @@ for line in (run / "summary.md").read_text().splitlines():
     if line.startswith("|") and not line.startswith("| :"):
         rows.append(cells(line))
 header, rows = rows[0], rows[1:]
-column = {name: index for index, name in enumerate(header)}
+column = {heading: index for index, heading in enumerate(header)}
 failed = [row for row in rows if row[column["Status"]].split()[0] != "Pass"]
+unlimited = {key for parameter in datasheet["parameters"].values() for key in parameter["spec"]
+             if limitless(parameter, key)}
+
+# NETLIST
+if datasheet["source"] == "pex":
+    netlist = (f"the KLayout-PEX extraction of the layout (`build/pex/{name}.spice` from `make pex`, "
+               "with the nets named as in the schematic)")
+else:
+    netlist = f"the schematic netlist (`xschem/{name}.sch`)"
+    if datasheet.get("source_reason"):
+        netlist += ", because " + datasheet["source_reason"].rstrip(".")
 
 # SUMMARY TABLE
 text = [f"Generated by `bash scripts/datasheets.sh`, which ran `{command}` (CACE {version}).", "",
-        f"# {datasheet['name']}", "",
+        f"# {name}", "",
         datasheet["description"].rstrip(".") + ".", ""]
 conditions = datasheet.get("default_conditions", {})
-text += ["Every parameter is simulated on the schematic netlist at each combination of these conditions.", "",
+text += [f"Every parameter is simulated on {netlist}, at each combination of these conditions.", "",
          "| Condition | Values |", "|---|---|"]
 text += [f"| {title(key, spec, spec.get('unit'))} | {', '.join(map(str, spec['enumerate']))} |"
          for key, spec in conditions.items() if "enumerate" in spec]
-text += ["", "## Summary", "", "The table gives the least and the greatest value over all conditions, "
-         "and CACE's verdict against the limits.", ""]
+text += ["", "## Summary", "", "The table gives the least and the greatest value over all conditions "
+         "and CACE's verdict against the limits. A figure without a limit is marked as measured.", ""]
 text += ["| Parameter | Result | Min limit | Min value | Max limit | Max value | Status |",
          "|---|---|---:|---:|---:|---:|---|"]
 for row in rows:
-    picked = [row[column[name]] for name in
+    picked = [row[column[heading]] for heading in
               ("Parameter", "Result", "Min Limit", "Min Value", "Max Limit", "Max Value")]
-    text.append("| " + " | ".join(picked + [row[column["Status"]].split()[0]]) + " |")
+    verdict = row[column["Status"]].split()[0]
+    if verdict == "Pass" and row[column["Result"]] in unlimited:
+        verdict = "measured"
+    text.append("| " + " | ".join(picked + [verdict]) + " |")
 
 # RESULTS BY CONDITION
 # CACE passes a NaN against any limit, so a result that is not a finite number fails here.
 unreadable = []
-for name, parameter in datasheet["parameters"].items():
-    text += ["", f"## {parameter.get('display', name)}", ""]
+for key, parameter in datasheet["parameters"].items():
+    text += ["", f"## {parameter.get('display', key)}", ""]
     if parameter.get("description"):
         text += [parameter["description"].rstrip(".") + ".", ""]
-    table = run / "parameters" / name / "simulation_summary.csv"
+    stand_ins = parameter.get("stand_ins", [])
+    if stand_ins:
+        text += ["| Stand-in | Value | Reason |", "|---|---|---|"]
+        text += [f"| {entry['element']} | {entry['value']} | {entry['reason'].rstrip('.')} |" for entry in stand_ins]
+        text.append("")
+    table = run / "parameters" / key / "simulation_summary.csv"
     if not table.is_file():
         text.append("CACE wrote no results.")
         continue
     with table.open() as handle:
         records = list(csv.DictReader(handle))
-    results = {key: spec.get("unit", parameter.get("unit", "")) for key, spec in parameter["spec"].items()}
-    swept = [key for key in (records[0] if records else {}) if key not in results and key != "run"]
-    titles = [title(key, conditions.get(key, {}), conditions.get(key, {}).get("unit")) for key in swept]
-    titles += [title(key, parameter["spec"][key], unit) for key, unit in results.items()]
+    results = {result: spec.get("unit", parameter.get("unit", "")) for result, spec in parameter["spec"].items()}
+    swept = [field for field in (records[0] if records else {}) if field not in results and field != "run"]
+    titles = [title(field, conditions.get(field, {}), conditions.get(field, {}).get("unit")) for field in swept]
+    titles += [title(result, parameter["spec"][result], unit) for result, unit in results.items()]
     text += ["| " + " | ".join(titles) + " |", "|" + "---|" * len(swept) + "---:|" * len(results)]
     for record in records:
-        unreadable += [f"{name} {key} = {record[key]}" for key in results if not math.isfinite(float(record[key]))]
-        values = [f"{spice_unit_unconvert((unit, float(record[key]))):.4g}" if unit
-                  else f"{float(record[key]):g}" for key, unit in results.items()]
-        text.append("| " + " | ".join([record[key] for key in swept] + values) + " |")
+        unreadable += [f"{key} {result} = {record[result]}" for result in results
+                       if not math.isfinite(float(record[result]))]
+        values = [f"{spice_unit_unconvert((unit, float(record[result]))):.4g}" if unit
+                  else f"{float(record[result]):g}" for result, unit in results.items()]
+        text.append("| " + " | ".join([record[field] for field in swept] + values) + " |")
 
 Path(target).write_text("\n".join(text) + "\n")
 
 for row in failed:
-    print(f"datasheets.sh: {datasheet['name']} {row[column['Result']]} is "
+    print(f"datasheets.sh: {name} {row[column['Result']]} is "
           f"{row[column['Status']]} in CACE's summary", file=sys.stderr)
 if not rows:
-    print(f"datasheets.sh: CACE's summary of {datasheet['name']} has no result", file=sys.stderr)
+    print(f"datasheets.sh: CACE's summary of {name} has no result", file=sys.stderr)
 for entry in unreadable:
-    print(f"datasheets.sh: {datasheet['name']} {entry} is not a finite number", file=sys.stderr)
+    print(f"datasheets.sh: {name} {entry} is not a finite number", file=sys.stderr)
 sys.exit(1 if failed or unreadable or not rows else 0)
-EOF
+REPORT
   then
     status=1
   fi

@@ -108,43 +108,56 @@ BHOLD2_w1b5 xtile.xw1b5_d2b xtile.xw1b5_d2 I=v(hg1)*(2*d2_w1b5-1)*max(0, (2*d2_w
 * CUT LOOPS OF WORD 0
 * Each half of word 0 has its inverter gates on nets of their own. With sel low an E source
 * closes the loop exactly, and with sel high it traces the butterfly in axes turned by 45
-* degrees (Seevinck), as the sizing butterfly does, with sv carrying X - Y.
+* degrees (Seevinck), as the sizing butterfly does, with sv carrying X - Y. A point counts
+* only while the four loop nodes lie within the supply, as in the sizing butterfly.
 EA1_b0 xtile.xw0b0_g1 0 VOL='v(sel)*(v(xtile.xw0b0_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b0_d1)'
 EB1_b0 xtile.xw0b0_g1b 0 VOL='v(sel)*(v(xtile.xw0b0_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b0_d1b)'
 BSIDE1_b0 side1_b0 0 V='(v(xtile.xw0b0_g1) + v(xtile.xw0b0_d1b) - v(xtile.xw0b0_d1) - v(xtile.xw0b0_g1b))/2'
+BCOUNTED1_b0 counted1_b0 0 V='(v(xtile.xw0b0_g1) >= v(vss) - 1m && v(xtile.xw0b0_g1) <= v(vdd) + 1m && v(xtile.xw0b0_d1b) >= v(vss) - 1m && v(xtile.xw0b0_d1b) <= v(vdd) + 1m && v(xtile.xw0b0_d1) >= v(vss) - 1m && v(xtile.xw0b0_d1) <= v(vdd) + 1m && v(xtile.xw0b0_g1b) >= v(vss) - 1m && v(xtile.xw0b0_g1b) <= v(vdd) + 1m) ? v(side1_b0) : 0'
 EA2_b0 xtile.xw0b0_g2 0 VOL='v(sel)*(v(xtile.xw0b0_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b0_d2)'
 EB2_b0 xtile.xw0b0_g2b 0 VOL='v(sel)*(v(xtile.xw0b0_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b0_d2b)'
 BSIDE2_b0 side2_b0 0 V='(v(xtile.xw0b0_g2) + v(xtile.xw0b0_d2b) - v(xtile.xw0b0_d2) - v(xtile.xw0b0_g2b))/2'
+BCOUNTED2_b0 counted2_b0 0 V='(v(xtile.xw0b0_g2) >= v(vss) - 1m && v(xtile.xw0b0_g2) <= v(vdd) + 1m && v(xtile.xw0b0_d2b) >= v(vss) - 1m && v(xtile.xw0b0_d2b) <= v(vdd) + 1m && v(xtile.xw0b0_d2) >= v(vss) - 1m && v(xtile.xw0b0_d2) <= v(vdd) + 1m && v(xtile.xw0b0_g2b) >= v(vss) - 1m && v(xtile.xw0b0_g2b) <= v(vdd) + 1m) ? v(side2_b0) : 0'
 EA1_b1 xtile.xw0b1_g1 0 VOL='v(sel)*(v(xtile.xw0b1_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b1_d1)'
 EB1_b1 xtile.xw0b1_g1b 0 VOL='v(sel)*(v(xtile.xw0b1_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b1_d1b)'
 BSIDE1_b1 side1_b1 0 V='(v(xtile.xw0b1_g1) + v(xtile.xw0b1_d1b) - v(xtile.xw0b1_d1) - v(xtile.xw0b1_g1b))/2'
+BCOUNTED1_b1 counted1_b1 0 V='(v(xtile.xw0b1_g1) >= v(vss) - 1m && v(xtile.xw0b1_g1) <= v(vdd) + 1m && v(xtile.xw0b1_d1b) >= v(vss) - 1m && v(xtile.xw0b1_d1b) <= v(vdd) + 1m && v(xtile.xw0b1_d1) >= v(vss) - 1m && v(xtile.xw0b1_d1) <= v(vdd) + 1m && v(xtile.xw0b1_g1b) >= v(vss) - 1m && v(xtile.xw0b1_g1b) <= v(vdd) + 1m) ? v(side1_b1) : 0'
 EA2_b1 xtile.xw0b1_g2 0 VOL='v(sel)*(v(xtile.xw0b1_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b1_d2)'
 EB2_b1 xtile.xw0b1_g2b 0 VOL='v(sel)*(v(xtile.xw0b1_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b1_d2b)'
 BSIDE2_b1 side2_b1 0 V='(v(xtile.xw0b1_g2) + v(xtile.xw0b1_d2b) - v(xtile.xw0b1_d2) - v(xtile.xw0b1_g2b))/2'
+BCOUNTED2_b1 counted2_b1 0 V='(v(xtile.xw0b1_g2) >= v(vss) - 1m && v(xtile.xw0b1_g2) <= v(vdd) + 1m && v(xtile.xw0b1_d2b) >= v(vss) - 1m && v(xtile.xw0b1_d2b) <= v(vdd) + 1m && v(xtile.xw0b1_d2) >= v(vss) - 1m && v(xtile.xw0b1_d2) <= v(vdd) + 1m && v(xtile.xw0b1_g2b) >= v(vss) - 1m && v(xtile.xw0b1_g2b) <= v(vdd) + 1m) ? v(side2_b1) : 0'
 EA1_b2 xtile.xw0b2_g1 0 VOL='v(sel)*(v(xtile.xw0b2_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b2_d1)'
 EB1_b2 xtile.xw0b2_g1b 0 VOL='v(sel)*(v(xtile.xw0b2_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b2_d1b)'
 BSIDE1_b2 side1_b2 0 V='(v(xtile.xw0b2_g1) + v(xtile.xw0b2_d1b) - v(xtile.xw0b2_d1) - v(xtile.xw0b2_g1b))/2'
+BCOUNTED1_b2 counted1_b2 0 V='(v(xtile.xw0b2_g1) >= v(vss) - 1m && v(xtile.xw0b2_g1) <= v(vdd) + 1m && v(xtile.xw0b2_d1b) >= v(vss) - 1m && v(xtile.xw0b2_d1b) <= v(vdd) + 1m && v(xtile.xw0b2_d1) >= v(vss) - 1m && v(xtile.xw0b2_d1) <= v(vdd) + 1m && v(xtile.xw0b2_g1b) >= v(vss) - 1m && v(xtile.xw0b2_g1b) <= v(vdd) + 1m) ? v(side1_b2) : 0'
 EA2_b2 xtile.xw0b2_g2 0 VOL='v(sel)*(v(xtile.xw0b2_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b2_d2)'
 EB2_b2 xtile.xw0b2_g2b 0 VOL='v(sel)*(v(xtile.xw0b2_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b2_d2b)'
 BSIDE2_b2 side2_b2 0 V='(v(xtile.xw0b2_g2) + v(xtile.xw0b2_d2b) - v(xtile.xw0b2_d2) - v(xtile.xw0b2_g2b))/2'
+BCOUNTED2_b2 counted2_b2 0 V='(v(xtile.xw0b2_g2) >= v(vss) - 1m && v(xtile.xw0b2_g2) <= v(vdd) + 1m && v(xtile.xw0b2_d2b) >= v(vss) - 1m && v(xtile.xw0b2_d2b) <= v(vdd) + 1m && v(xtile.xw0b2_d2) >= v(vss) - 1m && v(xtile.xw0b2_d2) <= v(vdd) + 1m && v(xtile.xw0b2_g2b) >= v(vss) - 1m && v(xtile.xw0b2_g2b) <= v(vdd) + 1m) ? v(side2_b2) : 0'
 EA1_b3 xtile.xw0b3_g1 0 VOL='v(sel)*(v(xtile.xw0b3_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b3_d1)'
 EB1_b3 xtile.xw0b3_g1b 0 VOL='v(sel)*(v(xtile.xw0b3_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b3_d1b)'
 BSIDE1_b3 side1_b3 0 V='(v(xtile.xw0b3_g1) + v(xtile.xw0b3_d1b) - v(xtile.xw0b3_d1) - v(xtile.xw0b3_g1b))/2'
+BCOUNTED1_b3 counted1_b3 0 V='(v(xtile.xw0b3_g1) >= v(vss) - 1m && v(xtile.xw0b3_g1) <= v(vdd) + 1m && v(xtile.xw0b3_d1b) >= v(vss) - 1m && v(xtile.xw0b3_d1b) <= v(vdd) + 1m && v(xtile.xw0b3_d1) >= v(vss) - 1m && v(xtile.xw0b3_d1) <= v(vdd) + 1m && v(xtile.xw0b3_g1b) >= v(vss) - 1m && v(xtile.xw0b3_g1b) <= v(vdd) + 1m) ? v(side1_b3) : 0'
 EA2_b3 xtile.xw0b3_g2 0 VOL='v(sel)*(v(xtile.xw0b3_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b3_d2)'
 EB2_b3 xtile.xw0b3_g2b 0 VOL='v(sel)*(v(xtile.xw0b3_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b3_d2b)'
 BSIDE2_b3 side2_b3 0 V='(v(xtile.xw0b3_g2) + v(xtile.xw0b3_d2b) - v(xtile.xw0b3_d2) - v(xtile.xw0b3_g2b))/2'
+BCOUNTED2_b3 counted2_b3 0 V='(v(xtile.xw0b3_g2) >= v(vss) - 1m && v(xtile.xw0b3_g2) <= v(vdd) + 1m && v(xtile.xw0b3_d2b) >= v(vss) - 1m && v(xtile.xw0b3_d2b) <= v(vdd) + 1m && v(xtile.xw0b3_d2) >= v(vss) - 1m && v(xtile.xw0b3_d2) <= v(vdd) + 1m && v(xtile.xw0b3_g2b) >= v(vss) - 1m && v(xtile.xw0b3_g2b) <= v(vdd) + 1m) ? v(side2_b3) : 0'
 EA1_b4 xtile.xw0b4_g1 0 VOL='v(sel)*(v(xtile.xw0b4_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b4_d1)'
 EB1_b4 xtile.xw0b4_g1b 0 VOL='v(sel)*(v(xtile.xw0b4_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b4_d1b)'
 BSIDE1_b4 side1_b4 0 V='(v(xtile.xw0b4_g1) + v(xtile.xw0b4_d1b) - v(xtile.xw0b4_d1) - v(xtile.xw0b4_g1b))/2'
+BCOUNTED1_b4 counted1_b4 0 V='(v(xtile.xw0b4_g1) >= v(vss) - 1m && v(xtile.xw0b4_g1) <= v(vdd) + 1m && v(xtile.xw0b4_d1b) >= v(vss) - 1m && v(xtile.xw0b4_d1b) <= v(vdd) + 1m && v(xtile.xw0b4_d1) >= v(vss) - 1m && v(xtile.xw0b4_d1) <= v(vdd) + 1m && v(xtile.xw0b4_g1b) >= v(vss) - 1m && v(xtile.xw0b4_g1b) <= v(vdd) + 1m) ? v(side1_b4) : 0'
 EA2_b4 xtile.xw0b4_g2 0 VOL='v(sel)*(v(xtile.xw0b4_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b4_d2)'
 EB2_b4 xtile.xw0b4_g2b 0 VOL='v(sel)*(v(xtile.xw0b4_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b4_d2b)'
 BSIDE2_b4 side2_b4 0 V='(v(xtile.xw0b4_g2) + v(xtile.xw0b4_d2b) - v(xtile.xw0b4_d2) - v(xtile.xw0b4_g2b))/2'
+BCOUNTED2_b4 counted2_b4 0 V='(v(xtile.xw0b4_g2) >= v(vss) - 1m && v(xtile.xw0b4_g2) <= v(vdd) + 1m && v(xtile.xw0b4_d2b) >= v(vss) - 1m && v(xtile.xw0b4_d2b) <= v(vdd) + 1m && v(xtile.xw0b4_d2) >= v(vss) - 1m && v(xtile.xw0b4_d2) <= v(vdd) + 1m && v(xtile.xw0b4_g2b) >= v(vss) - 1m && v(xtile.xw0b4_g2b) <= v(vdd) + 1m) ? v(side2_b4) : 0'
 EA1_b5 xtile.xw0b5_g1 0 VOL='v(sel)*(v(xtile.xw0b5_d1b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b5_d1)'
 EB1_b5 xtile.xw0b5_g1b 0 VOL='v(sel)*(v(xtile.xw0b5_d1) - v(sv)) + (1 - v(sel))*v(xtile.xw0b5_d1b)'
 BSIDE1_b5 side1_b5 0 V='(v(xtile.xw0b5_g1) + v(xtile.xw0b5_d1b) - v(xtile.xw0b5_d1) - v(xtile.xw0b5_g1b))/2'
+BCOUNTED1_b5 counted1_b5 0 V='(v(xtile.xw0b5_g1) >= v(vss) - 1m && v(xtile.xw0b5_g1) <= v(vdd) + 1m && v(xtile.xw0b5_d1b) >= v(vss) - 1m && v(xtile.xw0b5_d1b) <= v(vdd) + 1m && v(xtile.xw0b5_d1) >= v(vss) - 1m && v(xtile.xw0b5_d1) <= v(vdd) + 1m && v(xtile.xw0b5_g1b) >= v(vss) - 1m && v(xtile.xw0b5_g1b) <= v(vdd) + 1m) ? v(side1_b5) : 0'
 EA2_b5 xtile.xw0b5_g2 0 VOL='v(sel)*(v(xtile.xw0b5_d2b) + v(sv)) + (1 - v(sel))*v(xtile.xw0b5_d2)'
 EB2_b5 xtile.xw0b5_g2b 0 VOL='v(sel)*(v(xtile.xw0b5_d2) - v(sv)) + (1 - v(sel))*v(xtile.xw0b5_d2b)'
 BSIDE2_b5 side2_b5 0 V='(v(xtile.xw0b5_g2) + v(xtile.xw0b5_d2b) - v(xtile.xw0b5_d2) - v(xtile.xw0b5_g2b))/2'
+BCOUNTED2_b5 counted2_b5 0 V='(v(xtile.xw0b5_g2) >= v(vss) - 1m && v(xtile.xw0b5_g2) <= v(vdd) + 1m && v(xtile.xw0b5_d2b) >= v(vss) - 1m && v(xtile.xw0b5_d2b) <= v(vdd) + 1m && v(xtile.xw0b5_d2) >= v(vss) - 1m && v(xtile.xw0b5_d2) <= v(vdd) + 1m && v(xtile.xw0b5_g2b) >= v(vss) - 1m && v(xtile.xw0b5_g2b) <= v(vdd) + 1m) ? v(side2_b5) : 0'
 
 * STARTING GUESS
 * The operating points start from the stored values, which the holding elements then keep.
@@ -267,7 +280,8 @@ let last = length(v(sv)) - 1
 foreach b 0 1 2 3 4 5
   foreach h 1 2
     let side = v(side{$h}_b{$b})
-    let hold_mv = 1e3*min(vecmax(side), vecmax(-side))
+    let counted = v(counted{$h}_b{$b})
+    let hold_mv = 1e3*min(vecmax(counted), vecmax(-counted))
     let end_mv = 1e3*max(abs(side[0]), abs(side[last]))
     echo "footer.snm.b{$b}.h{$h}.hold_mv = $&hold_mv"
     echo "footer.snm.b{$b}.h{$h}.end_mv = $&end_mv"

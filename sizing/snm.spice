@@ -15,8 +15,8 @@ XREAD sv wlon bl vdd vgnd vss butterfly
 .control
 set num_threads=1
 dc vs -1 1 2m
-let hold = min(vecmax(v(xhold.side)), vecmax(-v(xhold.side)))
-let read = min(vecmax(v(xread.side)), vecmax(-v(xread.side)))
+let hold = min(vecmax(v(xhold.counted)), vecmax(-v(xhold.counted)))
+let read = min(vecmax(v(xread.counted)), vecmax(-v(xread.counted)))
 let hold_mv = hold*1e3
 let read_mv = read*1e3
 echo "snm.hold_mv = $&hold_mv"

@@ -35,7 +35,7 @@ dc vs -1 1 2m
 let k = 0
 foreach x x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 x16 x17 x18 x19 x20
   let k = k + 1
-  let read_mv = 1e3*min(vecmax(v({$x}.side)), vecmax(-v({$x}.side)))
+  let read_mv = 1e3*min(vecmax(v({$x}.counted)), vecmax(-v({$x}.counted)))
   echo "snm.read_mv.s$&k = $&read_mv"
 end
 .endc

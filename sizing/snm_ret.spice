@@ -26,7 +26,7 @@ while step <= last
   let level = step*0.02
   alter vgnd dc = $&level
   dc vs -1 1 2m
-  let hold_mv = 1e3*min(vecmax(v(xhold.side)), vecmax(-v(xhold.side)))
+  let hold_mv = 1e3*min(vecmax(v(xhold.counted)), vecmax(-v(xhold.counted)))
   let ends = length(v(xhold.side)) - 1
   let end_mv = 1e3*max(abs(v(xhold.side)[0]), abs(v(xhold.side)[ends]))
   let level_mv = step*20

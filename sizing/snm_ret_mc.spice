@@ -40,7 +40,7 @@ let end_mv = 0
 let ends = length(v(x1.side)) - 1
 foreach x x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 x16 x17 x18 x19 x20
   let k = k + 1
-  let hold_mv = 1e3*min(vecmax(v({$x}.side)), vecmax(-v({$x}.side)))
+  let hold_mv = 1e3*min(vecmax(v({$x}.counted)), vecmax(-v({$x}.counted)))
   echo "retention.hold_mv.s$&k = $&hold_mv"
   let end_mv = max(end_mv, 1e3*max(abs(v({$x}.side)[0]), abs(v({$x}.side)[ends])))
 end

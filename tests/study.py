@@ -20,17 +20,18 @@ def sizing():
     return module
 
 
-def simulate(folder, deck, **extra):
-    """Run a deck at tt with the study's chosen sizes and return its printed figures."""
+def simulate(folder, deck, corner="tt", bench_cells=ROOT / "sizing" / "benchcells.spice", **extra):
+    """Run a deck at one corner with the study's chosen sizes and return its printed figures."""
     study = sizing()
+    section, vdd, temperature = study.CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.copy_spiceinit(folder)
     params = {**study.compare_params(study.COMPARE_WIDTH, study.COMPARE_WIDTH),
               **study.store_params(study.STORE), **extra}
-    lines = ["study cross-check", ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".param vdd={VDD}"]
+    lines = ["study cross-check", f".lib cornerMOSlv.lib {section}", f".temp {temperature}", f".param vdd={vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     (folder / "cells.spice").write_text(study.cells_text())
-    lines += [".include cells.spice", f".include {ROOT / 'sizing' / 'benchcells.spice'}", f".include {deck}", ".end"]
+    lines += [".include cells.spice", f".include {bench_cells}", f".include {deck}", ".end"]
     (folder / "top.cir").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))

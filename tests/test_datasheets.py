@@ -18,13 +18,15 @@ def load(path):
     return yaml.safe_load(Path(path).read_text())
 
 
-def run_script(tmp_path, datasheet, schematic=None):
-    """Write the datasheet next to its own build folders and run the script on it alone."""
+def run_script(tmp_path, datasheet, schematic=None, root=ROOT):
+    """Write the datasheet next to its own build folders and run the script on it alone. A stand-in
+    schematic is simulated as it is, not its cell's extraction."""
     datasheet = copy.deepcopy(datasheet)
-    datasheet["paths"]["root"] = str(ROOT)
+    datasheet["paths"]["root"] = str(root)
     datasheet["paths"]["netlist"] = str(tmp_path / "netlist")
     if schematic:
         datasheet["paths"]["schematic"] = str(schematic)
+        datasheet["source"] = "schematic"
     path = tmp_path / f"{datasheet['name']}.yaml"
     path.write_text(yaml.safe_dump(datasheet, sort_keys=False, allow_unicode=True))
     result = subprocess.run(["bash", str(SCRIPT), "-o", str(tmp_path / "doc"), "-w", str(tmp_path / "work"),
@@ -40,6 +42,35 @@ def constant(values, limit="minimum", template="tb_constant.sch"):
     parameter["spec"]["floor"] = {limit: {"value": 60}}
     parameter["tool"]["ngspice"]["template"] = template
     return datasheet
+
+
+def extracted(tmp_path, **netlists):
+    """A project root whose build/pex holds the project's extractions, with some replaced by the
+    given text or, for None, left out."""
+    root = tmp_path / "root"
+    (root / "build" / "pex").mkdir(parents=True)
+    for name in ("xschem", "cace", "tests"):
+        (root / name).symlink_to(ROOT / name)
+    (root / "build" / "gds").symlink_to(ROOT / "build" / "gds")
+    for netlist in (ROOT / "build" / "pex").glob("*.spice"):
+        if netlist.stem not in netlists:
+            (root / "build" / "pex" / netlist.name).symlink_to(netlist)
+    for name, text in netlists.items():
+        if text is not None:
+            (root / "build" / "pex" / f"{name}.spice").write_text(text)
+    return root
+
+
+def tile_ports():
+    symbol = (ROOT / "cace" / "templates" / "tincup_tile.sym").read_text()
+    return re.findall(r"^B 5 .*\{name=(\w+)", symbol, re.MULTILINE)
+
+
+def fake_tile(current="30n"):
+    """A tile whose word 0 draws a fixed current from VDD into VGND0, giving way within about 0.1 V
+    of VDD."""
+    return (f".subckt tincup_tile {' '.join(tile_ports())}\n"
+            f"BLEAK VDD VGND0 I={current}*tanh((v(VDD) - v(VGND0))/0.025)\n.ends\n")
 
 
 # DATASHEETS IN cace/
@@ -125,6 +156,71 @@ def test_an_unreadable_datasheet_fails(tmp_path):
     assert document is None
 
 
+def test_a_limitless_figure_is_measured(tmp_path):
+    datasheet = constant([0.0601])
+    datasheet["parameters"]["floor"]["spec"]["floor"] = {"minimum": {"value": "any"}, "maximum": {"value": "any"}}
+    result, document = run_script(tmp_path, datasheet)
+    assert result.returncode == 0, result.stderr
+    assert "| any | 60.100 mV | any | 60.100 mV | measured |" in document, document
+    assert "| Pass |" not in document
+
+
+def test_leakage_in_picoamperes(tmp_path):
+    datasheet = constant([4.3e-12])
+    parameter = datasheet["parameters"]["floor"]
+    parameter["unit"] = "pA"
+    parameter["spec"]["floor"] = {"minimum": {"value": "any"}, "maximum": {"value": "any"}}
+    result, document = run_script(tmp_path, datasheet)
+    assert result.returncode == 0, result.stderr
+    assert "| any | 4.300 pA | any | 4.300 pA | measured |" in document, document
+    assert "| 4.3 |" in document, document
+
+
+@pytest.mark.parametrize("source, named", [("pex", "the KLayout-PEX extraction of the layout (`build/pex/tincup_store.spice`"),
+                                           ("schematic", "the schematic netlist (`xschem/tincup_store.sch`)")])
+def test_the_datasheet_names_its_netlist(tmp_path, source, named):
+    datasheet = constant([0.0601])
+    datasheet["source"] = source
+    result, document = run_script(tmp_path, datasheet)
+    assert result.returncode == 0, result.stderr
+    assert f"--source {source} " in document.splitlines()[0]
+    assert f"Every parameter is simulated on {named}" in document, document
+
+
+def test_an_extracted_netlist_is_copied_for_cace(tmp_path):
+    result, _ = run_script(tmp_path, constant([0.0601]))
+    assert result.returncode == 0, result.stderr
+    copied = tmp_path / "netlist" / "pex" / "tincup_store.spice"
+    assert copied.read_text() == (ROOT / "build" / "pex" / "tincup_store.spice").read_text()
+
+
+@pytest.mark.parametrize("netlist", [None, "* nothing\n.subckt tincup_store BL BLB WL D DB VDD VGND\n.ends\n"],
+                         ids=["missing", "wrong_ports"])
+def test_a_missing_extracted_netlist_fails(tmp_path, netlist):
+    root = extracted(tmp_path, tincup_store=netlist)
+    result, document = run_script(tmp_path, constant([0.0601]), root=root)
+    assert result.returncode != 0
+    assert "tincup_store.spice" in result.stderr, result.stderr
+    assert document is None
+
+
+@pytest.mark.parametrize("source", [None, "best"])
+def test_a_datasheet_without_a_known_source_fails(tmp_path, source):
+    datasheet = constant([0.0601])
+    datasheet["source"] = source
+    result, document = run_script(tmp_path, datasheet)
+    assert result.returncode != 0
+    assert "not pex or schematic" in result.stderr
+    assert document is None
+
+
+@pytest.mark.parametrize("path", DATASHEETS, ids=lambda path: path.stem)
+def test_every_datasheet_runs_on_the_extraction(path):
+    datasheet = load(path)
+    assert datasheet["source"] == "pex"
+    assert datasheet["paths"]["layout"] == "build/gds"
+
+
 # TESTBENCHES ON STAND-IN CELLS
 def stand_in(tmp_path, cell, **values):
     """The cell's own symbol over a schematic of ideal elements from tests/cases/datasheets."""
@@ -168,7 +264,7 @@ def test_a_match_line_that_never_charges_fails(tmp_path):
 
 
 def test_keeper_current_and_leakage_signs(tmp_path):
-    # 100 kOhm from VDD to ML gives 1 uA at VDD - 0.1 V, and 1 GOhm across the supply 1.2 nA.
+    # 100 kOhm from VDD to ML gives 1 uA at VDD - 0.1 V, and 1 TOhm across the supply 1.2 pA.
     cell = stand_in(tmp_path, "tincup_precharge", RESISTANCE="100k")
     result, document = run_script(tmp_path, nominal("tincup_precharge", "static"), cell)
     assert result.returncode == 0, result.stderr
@@ -197,12 +293,54 @@ FOOTER = {"RON": "50", "RRET": "10meg", "ROFF": "1G", "SPARE": "0"}
 
 
 def test_footer_vgnd_by_mode(tmp_path):
-    # 30 nA gives 1.5 uV across 50 Ohm and 297 mV across 10 MOhm. In cut-off 1 GOhm would take
-    # VGND to 30 V, and the source gives way 1 mV below VDD.
+    # A stand-in tile draws 30 nA, which gives 1.5 uV across 50 Ohm and 297 mV across 10 MOhm. In
+    # cut-off 1 GOhm would take VGND to 30 V, and the source gives way 1 mV below VDD.
     cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
-    result, document = run_script(tmp_path, nominal("tincup_footer", "vgnd"), cell)
+    root = extracted(tmp_path, tincup_tile=fake_tile())
+    result, document = run_script(tmp_path, nominal("tincup_footer", "vgnd"), cell, root)
     assert result.returncode == 0, result.stderr
     assert "| 0.0015 | 297 | 1199 |" in document, document
+
+
+def test_footer_load_is_read_from_the_tile(tmp_path):
+    # Twice the current of the tile doubles VGND in retention, and the footer sinks all of it.
+    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    root = extracted(tmp_path, tincup_tile=fake_tile("60n"))
+    result, document = run_script(tmp_path, nominal("tincup_footer", "vgnd"), cell, root)
+    assert result.returncode == 0, result.stderr
+    (row,) = results(document, "VGND by mode")
+    assert row["VGND, retention (mV)"] == "594", document
+    assert float(row["Word leakage, retention (pA)"]) == pytest.approx(60e3, rel=1e-3)
+    assert "| xtilea, xtiler, xtilec | word 0 of build/pex/tincup_tile.spice" in document, document
+
+
+def test_footer_datasheet_loads_the_extracted_tile():
+    datasheet = load(ROOT / "cace" / "tincup_footer.yaml")
+    assert datasheet["loads"] == ["tincup_tile"]
+    testbench = (ROOT / "cace" / "templates" / "tb_footer_vgnd.sch").read_text()
+    assert ".include CACE\\{root\\}/build/pex/tincup_tile.spice" in testbench
+    assert "30e-9" not in testbench
+
+
+def test_footer_bench_names_nets_of_the_tile():
+    # A .nodeset on a net that the tile does not have is dropped without a word.
+    tile = ROOT / "build" / "pex" / "tincup_tile.spice"
+    nets = set(re.findall(r"\bxw\d+b\d+_\w+", tile.read_text()))
+    named = set(re.findall(r"\bxtile\w\.(\w+)", (ROOT / "cace" / "templates" / "tb_footer_vgnd.sch").read_text()))
+    assert len(named) == 48, named
+    assert named <= nets, named - nets
+
+
+@pytest.mark.parametrize("tile", [None, fake_tile().replace(".ends\n", ""), fake_tile().replace(" VSS\n", "\n", 1),
+                                  "garbled\n"],
+                         ids=["missing", "no_ends", "wrong_ports", "garbled"])
+def test_a_missing_or_garbled_tile_fails(tmp_path, tile):
+    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    root = extracted(tmp_path, tincup_tile=tile)
+    result, document = run_script(tmp_path, nominal("tincup_footer", "vgnd"), cell, root)
+    assert result.returncode != 0
+    assert "tincup_tile.spice" in result.stderr, result.stderr
+    assert document is None
 
 
 def test_footer_on_resistance(tmp_path):
@@ -213,7 +351,8 @@ def test_footer_on_resistance(tmp_path):
 
 
 def test_footer_leakage_signs(tmp_path):
-    cell = stand_in(tmp_path, "tincup_footer", **FOOTER)
+    # 0.3 V gives 30 pA through 10 GOhm and 0.3 pA through 1 TOhm.
+    cell = stand_in(tmp_path, "tincup_footer", **dict(FOOTER, RRET="10g", ROFF="1t"))
     result, document = run_script(tmp_path, nominal("tincup_footer", "leakage"), cell)
     assert result.returncode == 0, result.stderr
     assert "| 30.3 | 0.3 |" in document, document
@@ -230,8 +369,9 @@ def test_a_footer_without_an_operating_point_fails(tmp_path, parameter):
 
 # BIT
 def results(document, section):
-    """Rows of one result table of a datasheet document, as dictionaries of column title and text."""
-    lines = document.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0].splitlines()
+    """Rows of the result table of a datasheet section, which follows its stand-ins, as dictionaries of
+    column title and text."""
+    lines = document.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0].split("\n\n")[-1].splitlines()
     table = [line for line in lines if line.startswith("|") and not line.startswith("|---")]
     titles = [cell.strip() for cell in table[0].strip("|").split("|")]
     return [dict(zip(titles, (cell.strip() for cell in line.strip("|").split("|")))) for line in table[1:]]
@@ -258,6 +398,21 @@ def test_bit_hold_snm_agrees_with_the_sizing_study(tmp_path):
     assert result.returncode == 0, result.stderr
     (row,) = results(document, "Static noise margin")
     assert float(row["Hold SNM (mV)"]) == pytest.approx(488.4, rel=0.05)
+
+
+@pytest.mark.parametrize("corner, vdd, temperature, read_snm", [("ff", 1.32, 125, 154), ("fs", 1.08, 125, 138),
+                                                                 ("tt", 1.2, 27, 209.4)])
+def test_bit_read_snm_counts_only_points_within_the_supply(tmp_path, corner, vdd, temperature, read_snm):
+    # Past a stable point the forced input goes beyond the rail and the curves part again. Over the
+    # whole sweep the tail read 243 mV at ff, 1.32 V and 125 C. The figures are those of the
+    # extracted bit in signoff run and the sizing study.
+    datasheet = nominal("tincup_bit", "snm")
+    for name, value in (("corner", corner), ("vdd", vdd), ("temperature", temperature)):
+        datasheet["default_conditions"][name]["enumerate"] = [value]
+    result, document = run_script(tmp_path, datasheet)
+    assert result.returncode == 0, result.stderr
+    (row,) = results(document, "Static noise margin")
+    assert float(row["Read SNM (mV)"]) == pytest.approx(read_snm, abs=1.5)
 
 
 @pytest.mark.parametrize("node", ["D1", "D2"])

@@ -89,14 +89,18 @@ C {code_shown.sym} 700 -100 0 0 {name=CONTROL only_toplevel=false value=".lib co
 * The storage nodes are inside the bit, so each B source is tied to its node by the
 * hierarchical name (xha.D1). As in tb_store_snm.sch, every instance gives one curve of
 * each half's butterfly: xha and xhb in hold, xra and xrb in read.
+* A point counts only while all four nodes of its loop lie within the supply (1 mV
+* of tolerance). Past a stable point the source drives an inverter input beyond the
+* rail and the curves part again, which at the hot corners read as a larger lobe.
 .control
 set num_threads=1
 dc vs -CACE\{vdd\} CACE\{vdd\} 2m
 if length(v(sv)) gt 2*CACE\{vdd\}/2e-3
-  let hold_first = (v(xha.d1) + v(xha.d1b) - v(xhb.d1) - v(xhb.d1b))/2
-  let hold_second = (v(xha.d2) + v(xha.d2b) - v(xhb.d2) - v(xhb.d2b))/2
-  let read_first = (v(xra.d1) + v(xra.d1b) - v(xrb.d1) - v(xrb.d1b))/2
-  let read_second = (v(xra.d2) + v(xra.d2b) - v(xrb.d2) - v(xrb.d2b))/2
+  let top = v(vdd) + 1m
+  let hold_first = ((v(xha.d1) ge -1m) and (v(xha.d1) le top) and (v(xha.d1b) ge -1m) and (v(xha.d1b) le top) and (v(xhb.d1) ge -1m) and (v(xhb.d1) le top) and (v(xhb.d1b) ge -1m) and (v(xhb.d1b) le top))*(v(xha.d1) + v(xha.d1b) - v(xhb.d1) - v(xhb.d1b))/2
+  let hold_second = ((v(xha.d2) ge -1m) and (v(xha.d2) le top) and (v(xha.d2b) ge -1m) and (v(xha.d2b) le top) and (v(xhb.d2) ge -1m) and (v(xhb.d2) le top) and (v(xhb.d2b) ge -1m) and (v(xhb.d2b) le top))*(v(xha.d2) + v(xha.d2b) - v(xhb.d2) - v(xhb.d2b))/2
+  let read_first = ((v(xra.d1) ge -1m) and (v(xra.d1) le top) and (v(xra.d1b) ge -1m) and (v(xra.d1b) le top) and (v(xrb.d1) ge -1m) and (v(xrb.d1) le top) and (v(xrb.d1b) ge -1m) and (v(xrb.d1b) le top))*(v(xra.d1) + v(xra.d1b) - v(xrb.d1) - v(xrb.d1b))/2
+  let read_second = ((v(xra.d2) ge -1m) and (v(xra.d2) le top) and (v(xra.d2b) ge -1m) and (v(xra.d2b) le top) and (v(xrb.d2) ge -1m) and (v(xrb.d2) le top) and (v(xrb.d2b) ge -1m) and (v(xrb.d2b) le top))*(v(xra.d2) + v(xra.d2b) - v(xrb.d2) - v(xrb.d2b))/2
   let hold_snm = min(min(vecmax(hold_first), vecmax(-hold_first)), min(vecmax(hold_second), vecmax(-hold_second)))
   let read_snm = min(min(vecmax(read_first), vecmax(-read_first)), min(vecmax(read_second), vecmax(-read_second)))
   echo bit.hold_snm = $&hold_snm

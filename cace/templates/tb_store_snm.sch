@@ -66,12 +66,18 @@ C {code_shown.sym} 500 -100 0 0 {name=CONTROL only_toplevel=false value=".lib co
 * curve comes from its own instance, whose input node a B source holds at the other
 * node plus or minus sv, so the instance's other inverter only loads the source.
 * xha and xhb give the hold butterfly, xra and xrb the read butterfly.
+* A point counts only while all four nodes of its loop lie within the supply (1 mV
+* of tolerance). Past a stable point the source drives an inverter input beyond the
+* rail and the curves part again, which at the hot corners read as a larger lobe.
 .control
 set num_threads=1
 dc vs -CACE\{vdd\} CACE\{vdd\} 2m
 if length(v(sv)) gt 2*CACE\{vdd\}/2e-3
-  let hold_side = (v(ha_d) + v(ha_db) - v(hb_d) - v(hb_db))/2
-  let read_side = (v(ra_d) + v(ra_db) - v(rb_d) - v(rb_db))/2
+  let top = v(vdd) + 1m
+  let hold_inside = (v(ha_d) ge -1m) and (v(ha_d) le top) and (v(ha_db) ge -1m) and (v(ha_db) le top) and (v(hb_d) ge -1m) and (v(hb_d) le top) and (v(hb_db) ge -1m) and (v(hb_db) le top)
+  let read_inside = (v(ra_d) ge -1m) and (v(ra_d) le top) and (v(ra_db) ge -1m) and (v(ra_db) le top) and (v(rb_d) ge -1m) and (v(rb_d) le top) and (v(rb_db) ge -1m) and (v(rb_db) le top)
+  let hold_side = hold_inside*(v(ha_d) + v(ha_db) - v(hb_d) - v(hb_db))/2
+  let read_side = read_inside*(v(ra_d) + v(ra_db) - v(rb_d) - v(rb_db))/2
   let hold_snm = min(vecmax(hold_side), vecmax(-hold_side))
   let read_snm = min(vecmax(read_side), vecmax(-read_side))
   echo store.hold_snm = $&hold_snm

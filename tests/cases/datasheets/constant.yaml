@@ -2,12 +2,14 @@ name: tincup_store
 description: Storage half with a testbench that writes the value of its condition as the figure
 PDK: ihp-sg13g2
 cace_format: 5.2
+source: pex
 
 paths:
   root: ../../..
   schematic: xschem
   templates: tests/cases/datasheets
   netlist: build/cace/netlist
+  layout: build/gds
 
 default_conditions:
   value:

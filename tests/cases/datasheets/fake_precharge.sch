@@ -15,6 +15,6 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ML}
 C {res.sym} 200 0 0 0 {name=R2 value=1meg footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=MISS}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {res.sym} 400 0 0 0 {name=R3 value=1G footprint=1206 device=resistor m=1}
+C {res.sym} 400 0 0 0 {name=R3 value=1T footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
