@@ -1,6 +1,18 @@
-CELLS := tincup_store tincup_compare tincup_bit tincup_tap tincup_tile tincup_precharge tincup_sldriver tincup_footer tincup_guard tincup_ringtile
-SCHEMATICS := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver tincup_footer tincup_ringtile
 PYTHON ?= python3
+
+# CELL LISTS
+# Every list comes from tincup/catalog.py, so a cell is added in one place.
+catalog = $(shell $(PYTHON) -m tincup.catalog $(1))
+CELLS := $(call catalog,gds)
+SCHEMATICS := $(call catalog,schematic)
+RULED := $(call catalog,tap_rule)
+RINGED := $(call catalog,ring_rule)
+ifeq ($(strip $(CELLS)),)
+$(error tincup/catalog.py gave no cells)
+endif
+ifeq ($(strip $(SCHEMATICS)),)
+$(error tincup/catalog.py gave no schematics)
+endif
 PYTHON312 ?= env PYENV_VERSION=3.12.1 python3.12
 JOBS ?= 2
 PEX_HALO ?=
@@ -50,9 +62,8 @@ sizing: check-env schematic
 
 # The project's own layout rules: tap distance on every cell with devices, and a closed guard ring
 # around the ring tile
-RULED := tincup_store tincup_compare tincup_bit tincup_tile tincup_precharge tincup_sldriver tincup_footer
 rules: gds
-	$(PYTHON) scripts/rules.py build/gds/tincup_ringtile.gds tincup_ringtile
+	for cell in $(RINGED); do $(PYTHON) scripts/rules.py build/gds/$$cell.gds $$cell || exit 1; done
 	for cell in $(RULED); do $(PYTHON) scripts/rules.py --no-ring build/gds/$$cell.gds $$cell || exit 1; done
 
 # Tables and plot of doc/leakage.rst, from the sign-off leakage bench at every corner
@@ -67,10 +78,11 @@ views: gds
 datasheets: pex
 	bash scripts/datasheets.sh -j $(JOBS)
 
+# CI runs the study's short form (the chosen sizes, no candidate sweeps); make sizing runs it whole.
 test: pex benches
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
-	$(MAKE) sizing
+	$(MAKE) -C sizing ci
 	$(MAKE) datasheets
 	signoff run signoff/tincup_cells.toml
 

@@ -32,17 +32,35 @@ storage pull-up PMOS        4          0.15        0.13
   (0.26 um) raised the write trip but cost read and hold SNM at fs_hot, and
   the write margin with 0.13 um is already more than 200 mV at sf_cold.
 
-The whole study runs with ``make -C sizing`` from the project root, with
-``PDK_ROOT`` set, and ``make test`` runs it. It writes its figures as
-``name = number`` lines to ``build/sizing/*.txt``. The run that gave the
-figures of this note after the read SNM fix (``make -C sizing JOBS=4`` with
-all nine studies) took 4 min 58 s of wall time and 18 min 47 s of CPU time. Each study can also be run
-alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
+The whole study runs with ``make -C sizing`` (or ``make sizing``) from the
+project root, with ``PDK_ROOT`` set, and ``make test`` runs its short form
+below. It writes its figures as ``name = number`` lines to
+``build/sizing/*.txt``. The run that gave the figures of this note after
+the read SNM fix (``make -C sizing JOBS=4`` with all nine studies) took
+4 min 58 s of wall time and 18 min 47 s of CPU time. Each study can also be
+run alone with ``python3 sizing/run.py STUDY`` from the root, where STUDY is
 ``segment``, ``halved``, ``cell``, ``storage``, ``mismatch``, ``review``,
-``column``, ``periphery`` or ``footer``. The runner keeps at most two ngspice
-processes by default
-(``--jobs``, up to 4), each single-threaded, and every run folder under
-``build/sizing/runs`` carries its own copy of the kit's ``.spiceinit``.
+``column``, ``periphery`` or ``footer``. Each study is a module of its own
+(``sizing/STUDY.py``), and what they share is in ``sizing/common.py``. The
+runner keeps at most two ngspice processes by default (``--jobs``, up to
+4), each single-threaded, and every run folder under ``build/sizing/runs``
+carries its own copy of the kit's ``.spiceinit``.
+
+The short form, ``make -C sizing ci`` or ``python3 sizing/run.py ci``, runs
+the chosen sizes only, at the same corners as the full study, and keeps
+every check on a chosen figure (lost states, false misses, the keeper rule,
+the cross-checks against the hand figures, setup and hold). It leaves out
+the compare widths other than 0.15 um in segment, halved and column, the
+periphery and footer candidates, and the storage study, whose runs are all
+candidates (cell runs the chosen half at every corner). The keeper and
+sense lengths other than the chosen ones are extra devices in the chosen
+keeper and trip benches, so they still come with those runs. A single study
+runs in its short form with ``--short``. The short form writes to
+``build/sizing/ci``, so that its partial tables never replace those of the
+full study, and every figure it wrote equalled the full study's. On two
+cores it took 5 min 50 s (``taskset -c 4,5 make -C sizing ci JOBS=2``),
+against 8 min 58 s for the full study
+(``taskset -c 6,7 make -C sizing JOBS=2``, run at the same time).
 
 Benches
 -------

@@ -21,8 +21,15 @@ while getopts "o:w:j:" option; do
 done
 shift $((OPTIND - 1))
 
+# DATASHEETS OF THE CELL LIST
 if [ $# -eq 0 ]; then
-  set -- "$root"/cace/*.yaml
+  if ! listed=$(cd "$root" && python3 -m tincup.catalog datasheet) || [ -z "$listed" ]; then
+    echo "datasheets.sh: tincup/catalog.py gave no datasheet list" >&2
+    exit 1
+  fi
+  for cell in $listed; do
+    set -- "$@" "$root/cace/$cell.yaml"
+  done
 fi
 
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then

@@ -1,4 +1,4 @@
-import importlib.util
+import importlib
 import os
 import re
 import shutil
@@ -12,25 +12,22 @@ FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)")
 VDD = 1.2
 
 
-def sizing():
-    """The sizing study's runner, loaded as a module."""
-    spec = importlib.util.spec_from_file_location("sizing_run", ROOT / "sizing" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def module(name):
+    """One module of the sizing study: common, run or a study such as column."""
+    return importlib.import_module(f"sizing.{name}")
 
 
 def simulate(folder, deck, corner="tt", bench_cells=ROOT / "sizing" / "benchcells.spice", **extra):
     """Run a deck at one corner with the study's chosen sizes and return its printed figures."""
-    study = sizing()
-    section, vdd, temperature = study.CORNERS[corner]
+    common = module("common")
+    section, vdd, temperature = common.CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.copy_spiceinit(folder)
-    params = {**study.compare_params(study.COMPARE_WIDTH, study.COMPARE_WIDTH),
-              **study.store_params(study.STORE), **extra}
+    params = {**common.compare_params(common.COMPARE_WIDTH, common.COMPARE_WIDTH),
+              **common.store_params(common.STORE), **extra}
     lines = ["study cross-check", f".lib cornerMOSlv.lib {section}", f".temp {temperature}", f".param vdd={vdd}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
-    (folder / "cells.spice").write_text(study.cells_text())
+    (folder / "cells.spice").write_text(common.cells_text())
     lines += [".include cells.spice", f".include {bench_cells}", f".include {deck}", ".end"]
     (folder / "top.cir").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "top.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
@@ -44,7 +41,7 @@ def simulate(folder, deck, corner="tt", bench_cells=ROOT / "sizing" / "benchcell
     return {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
 
 
-def scratch_root(monkeypatch, tmp_path, study, bit):
+def scratch_root(monkeypatch, tmp_path, bit):
     """Points the study at a scratch root with a stand-in kit, the bit's schematic and its extraction; returns build/pex."""
     kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
     kit.mkdir(parents=True)
@@ -56,7 +53,8 @@ def scratch_root(monkeypatch, tmp_path, study, bit):
     schematic.mkdir(parents=True)
     shutil.copy(ROOT / "build" / "schematic" / "tincup_bit.spice", schematic)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setattr(study, "ROOT", tmp_path)
-    monkeypatch.setattr(study, "BUILD", tmp_path / "build" / "sizing")
-    monkeypatch.setattr(study, "PEX", pex)
+    common = module("common")
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    monkeypatch.setattr(common, "BUILD", tmp_path / "build" / "sizing")
+    monkeypatch.setattr(common, "PEX", pex)
     return pex

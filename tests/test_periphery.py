@@ -8,7 +8,10 @@ import pytest
 
 import study
 
-sizing = study.sizing()
+common = study.module("common")
+column_study = study.module("column")
+periphery_study = study.module("periphery")
+runner = study.module("run")
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "periphery"
@@ -30,9 +33,9 @@ def known_bench(folder, deck, keys, stored, devices=COLUMN / "standins.spice", e
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
-    values = {**sizing.size_params(CHOSEN), "cmiss": "1f", "words": 14, "kick_near": 0, "kick_far": 0,
-              **{f"cword_{line}{bit}": "1f" for bit in sizing.BITS for line in ("sl", "slb")},
-              **sizing.pattern_params(keys, stored), **params}
+    values = {**periphery_study.size_params(CHOSEN), "cmiss": "1f", "words": 14, "kick_near": 0, "kick_far": 0,
+              **{f"cword_{line}{bit}": "1f" for bit in common.BITS for line in ("sl", "slb")},
+              **common.pattern_params(keys, stored), **params}
     lines = ["periphery known capacitances", f".param vdd={VDD}"]
     lines += [f".param {key}={value}" for key, value in values.items()]
     includes = [devices, COLUMN / "known_tile.spice", CASES / "cells.spice", ROOT / "sizing" / "periphery_tile.spice",
@@ -40,7 +43,7 @@ def known_bench(folder, deck, keys, stored, devices=COLUMN / "standins.spice", e
     lines += [f".include {path}" for path in includes]
     lines += list(extra) + [f".param {key}={value}" for key, value in (after or {}).items()]
     (folder / "top.cir").write_text("\n".join(lines + [".end"]) + "\n")
-    return sizing.PeripheryJob.read(None, sizing.simulate(folder, folder / "top.cir", timeout=120))
+    return periphery_study.PeripheryJob.read(None, common.simulate(folder, folder / "top.cir", timeout=120))
 
 
 def fj(farads, count=1):
@@ -49,7 +52,7 @@ def fj(farads, count=1):
 
 # ENERGY BENCH
 def test_energy_reads_c_v2_of_preb_eval_lines_and_match_lines(tmp_path):
-    figures = known_bench(tmp_path, "periphery_energy.spice", *sizing.energy_pattern("111111"),
+    figures = known_bench(tmp_path, "periphery_energy.spice", *common.energy_pattern("111111"),
                           extra=[f"CPREB preb 0 {PREB_F}", f"CEVAL eval 0 {EVAL_F}"])
     cycle = "periphery.energy.cycle2"
     assert figures[f"{cycle}.preb_fj"] == pytest.approx(fj(PREB_F), rel=0.02)
@@ -59,25 +62,25 @@ def test_energy_reads_c_v2_of_preb_eval_lines_and_match_lines(tmp_path):
     assert abs(figures[f"{cycle}.driver_fj"]) < 0.02 * fj(LINE_F, 6)
     assert figures[f"{cycle}.missed_words"] == 2
     # The first cycle starts precharged, so it never pays for the match lines (DR9).
-    assert not sizing.agrees(figures["periphery.energy.cycle1.ml_fj"], fj(TILE_ML_F, 2))
+    assert not column_study.agrees(figures["periphery.energy.cycle1.ml_fj"], fj(TILE_ML_F, 2))
 
 
 def test_matching_run_keeps_both_match_lines(tmp_path):
-    figures = known_bench(tmp_path, "periphery_energy.spice", *sizing.matching_pattern("101010"))
+    figures = known_bench(tmp_path, "periphery_energy.spice", *periphery_study.matching_pattern("101010"))
     assert figures["periphery.energy.cycle2.matched_words"] == 2
     assert figures["periphery.energy.cycle2.ml_fj"] < 0.02 * fj(TILE_ML_F, 2)
     assert figures["periphery.energy.cycle2.line_fj"] == pytest.approx(fj(LINE_F, 6), rel=0.02)
 
 
 def test_charge_run_reads_the_tile_and_the_further_gates(tmp_path):
-    figures = known_bench(tmp_path, "periphery_charge.spice", *sizing.energy_pattern("000001"))
+    figures = known_bench(tmp_path, "periphery_charge.spice", *common.energy_pattern("000001"))
     assert figures["periphery.cap.ml1_ff"] == pytest.approx(12, rel=0.02)
     assert figures["periphery.cap.sl0_ff"] == pytest.approx(2, rel=0.02)
     assert abs(figures["periphery.cap.sl1_ff"]) < 0.01
 
 
 def test_device_capacitance_per_micron(tmp_path):
-    figures = known_bench(tmp_path, "periphery_devcap.spice", *sizing.energy_pattern("000000"),
+    figures = known_bench(tmp_path, "periphery_devcap.spice", *common.energy_pattern("000000"),
                           devices=CASES / "devices.spice", l_short="0.13u", l_long="1u")
     expected = {"gn1": 1.13, "gn2": 2.0, "gp1": 1.13, "gp2": 2.0, "dn": 0.5, "dp": 0.5}
     for name, value in expected.items():
@@ -88,7 +91,7 @@ def test_device_capacitance_per_micron(tmp_path):
 # The ideal driver's line charges through 1 kOhm (16 ps) 35 ps after EVAL, ML falls through two 1 kOhm switches and
 # rises through 10 kOhm (120 ps).
 def test_segment_times_the_miss_from_eval_and_from_the_line(tmp_path):
-    figures = known_bench(tmp_path, "periphery_segment.spice", *sizing.delay_pattern(1))
+    figures = known_bench(tmp_path, "periphery_segment.spice", *common.delay_pattern(1))
     segment = "periphery.segment"
     assert figures[f"{segment}.word0_missed"] == 1
     assert figures[f"{segment}.word1_missed"] == 0
@@ -104,20 +107,20 @@ def test_segment_times_the_miss_from_eval_and_from_the_line(tmp_path):
 
 def test_a_line_still_high_at_the_end_is_flagged(tmp_path):
     # EVAL falls at 3.2 ns, and the ideal driver lets the line go 35 ps later.
-    figures = known_bench(tmp_path, "periphery_segment.spice", *sizing.delay_pattern(1), after={"tstop": "3.24n"})
+    figures = known_bench(tmp_path, "periphery_segment.spice", *common.delay_pattern(1), after={"tstop": "3.24n"})
     assert figures["periphery.segment.line_low"] == 0
     assert figures["periphery.segment.line_down_ps"] == pytest.approx(15, abs=2)
 
 
 def test_a_miss_that_never_comes_prints_the_window(tmp_path):
-    keys, stored = sizing.false_miss_pattern(0)
+    keys, stored = periphery_study.false_miss_pattern(0)
     figures = known_bench(tmp_path, "periphery_segment.spice", keys, stored)
     assert figures["periphery.segment.word0_missed"] == 0
     assert figures["periphery.segment.from_eval_ns"] == pytest.approx(2.0)
 
 
 def test_a_late_key_glitches_the_matching_word(tmp_path):
-    keys, stored = sizing.false_miss_pattern(1)
+    keys, stored = periphery_study.false_miss_pattern(1)
     figures = known_bench(tmp_path, "periphery_segment.spice", keys, stored, after={"setup": "-150p"})
     assert figures["periphery.segment.word0_missed"] == 1
     assert figures["periphery.segment.word1_missed"] == 1
@@ -126,9 +129,9 @@ def test_a_late_key_glitches_the_matching_word(tmp_path):
 # SETUP AND HOLD BENCH
 def test_timing_trials_read_glitch_and_line_times(tmp_path):
     spec = [("keyrise", 400, 400), ("keyrise", -100, 400), ("keyrise", 400, -100), ("maskon", 400, 400)]
-    figures = known_bench(tmp_path, "periphery_timing.spice", *sizing.energy_pattern("000000"),
-                          files=sizing.timing_files(spec), trials=len(spec), cword_sl="1f", cword_slb="1f")
-    settled, late, early, masked = sizing.timing_results(SimpleNamespace(get=figures.__getitem__), len(spec))
+    figures = known_bench(tmp_path, "periphery_timing.spice", *common.energy_pattern("000000"),
+                          files=periphery_study.timing_files(spec), trials=len(spec), cword_sl="1f", cword_slb="1f")
+    settled, late, early, masked = periphery_study.timing_results(SimpleNamespace(get=figures.__getitem__), len(spec))
     assert settled[0] < 1 and settled[1] == pytest.approx(35 + 37, abs=8)
     assert settled[2] == pytest.approx(35 + 2, abs=8)
     assert late[0] > 0.9 * VDD * 1e3 and late[1] == pytest.approx(settled[1] + 100, abs=8)
@@ -138,7 +141,7 @@ def test_timing_trials_read_glitch_and_line_times(tmp_path):
 
 # KEEPER BENCH
 def test_keeper_bench_reads_leakage_coupling_and_candidates(tmp_path):
-    figures = known_bench(tmp_path, "periphery_keeper.spice", *sizing.matching_pattern("111111"),
+    figures = known_bench(tmp_path, "periphery_keeper.spice", *periphery_study.matching_pattern("111111"),
                           extra=["CCOUPLE ml0 sl0 1f", "RLEAK ml0 0 10meg"], after={"thold": "5n"},
                           level=0.9, l_candidate1="0.5u", l_candidate2="1u", l_candidate3="2u")
     keeper = "periphery.keeper"
@@ -154,70 +157,70 @@ def test_keeper_bench_reads_leakage_coupling_and_candidates(tmp_path):
 # RULES AND PICKS
 @pytest.mark.parametrize("other_mv, passes", [(107.9, True), (108.1, False)])
 def test_glitch_limit_is_ten_percent_of_vdd(other_mv, passes):
-    assert sizing.trial_passes("setup", (other_mv, 400, 100), (1, 400, 100), 1.08) is passes
+    assert periphery_study.trial_passes("setup", (other_mv, 400, 100), (1, 400, 100), 1.08) is passes
 
 
 @pytest.mark.parametrize("rise_ps, passes", [(439.9, True), (440.1, False), (-1, False)])
 def test_setup_allows_ten_percent_push_out(rise_ps, passes):
-    assert sizing.trial_passes("setup", (1, rise_ps, 100), (1, 400, 100), 1.2) is passes
+    assert periphery_study.trial_passes("setup", (1, rise_ps, 100), (1, 400, 100), 1.2) is passes
 
 
 @pytest.mark.parametrize("fall_ps, passes", [(0.0, True), (-0.1, False)])
 def test_hold_keeps_the_line_until_eval_falls(fall_ps, passes):
-    assert sizing.trial_passes("hold", (1, 400, fall_ps), (1, 400, 100), 1.2) is passes
+    assert periphery_study.trial_passes("hold", (1, 400, fall_ps), (1, 400, 100), 1.2) is passes
 
 
 def test_a_case_without_selected_line_is_held_to_the_glitch_only():
-    assert sizing.trial_passes("setup", (1, -1, -1), (1, -1, -1), 1.2)
+    assert periphery_study.trial_passes("setup", (1, -1, -1), (1, -1, -1), 1.2)
 
 
 @pytest.mark.parametrize("limit", [-317.0, -12.5, 0.0, 47.0, 319.0])
 def test_bracket_finds_the_limit(limit):
-    bracket = sizing.Bracket()
+    bracket = periphery_study.Bracket()
     while not bracket.done():
         bracket.update([(time, time >= limit) for time in bracket.trials()])
     assert bracket.low < limit <= bracket.high
-    assert bracket.high - bracket.low <= sizing.TIMING_RESOLUTION_PS
+    assert bracket.high - bracket.low <= periphery_study.TIMING_RESOLUTION_PS
 
 
 @pytest.mark.parametrize("low_passes, high_passes, message", [(True, True, "below"), (False, False, "above")])
 def test_bracket_refuses_a_limit_outside(low_passes, high_passes, message):
-    bracket = sizing.Bracket()
+    bracket = periphery_study.Bracket()
     low, *_, high = bracket.trials()
-    with pytest.raises(sizing.MeasurementError, match=message):
+    with pytest.raises(common.MeasurementError, match=message):
         bracket.update([(low, low_passes), (high, high_passes)])
 
 
 @pytest.mark.parametrize("first, second", [(20.0, 35.0), (35.0, 20.0)])
 def test_worst_case_is_the_largest(first, second):
-    limits = {("tt", case, "setup"): 5.0 for case in sizing.TIMING_CASES}
+    limits = {("tt", case, "setup"): 5.0 for case in periphery_study.TIMING_CASES}
     limits["tt", "keyrise", "setup"], limits["tt", "maskoff", "setup"] = first, second
-    assert sizing.worst_case(limits, "tt", "setup") == ("keyrise" if first > second else "maskoff", 35.0)
+    assert periphery_study.worst_case(limits, "tt", "setup") == ("keyrise" if first > second else "maskoff", 35.0)
 
 
 @pytest.mark.parametrize("slow, row", [(1.66, "search_delay"), (1.64, "datasheet_delay")])
 def test_fault_aim_needs_ten_percent_past_the_row(slow, row):
-    assert sizing.fault_aim({"ss_cold": 0.7, "sf_cold": 0.5}, {"ss_cold": slow, "sf_cold": 0.9})[0] == row
+    assert periphery_study.fault_aim({"ss_cold": 0.7, "sf_cold": 0.5}, {"ss_cold": slow, "sf_cold": 0.9})[0] == row
 
 
 @pytest.mark.parametrize("ss, sf, corner", [(1.4, 0.9, "ss_cold"), (1.2, 1.0, "sf_cold")])
 def test_fault_aim_takes_the_corner_of_the_largest_change(ss, sf, corner):
-    assert sizing.fault_aim({"ss_cold": 0.7, "sf_cold": 0.5}, {"ss_cold": ss, "sf_cold": sf}) == \
+    assert periphery_study.fault_aim({"ss_cold": 0.7, "sf_cold": 0.5}, {"ss_cold": ss, "sf_cold": sf}) == \
         ("datasheet_delay", corner)
 
 
 def test_gate_capacitance_is_linear_in_length():
     devcap = {"gn1": 1.0, "gn2": 3.0, "gp1": 2.0, "gp2": 2.0, "dn": 0.5, "dp": 0.4}
-    middle = (sizing.DEVCAP_LENGTHS[0] + sizing.DEVCAP_LENGTHS[1]) / 2
-    assert sizing.gate_cap(devcap, "n", 0.5, middle) == pytest.approx(1.0)
-    assert sizing.drain_cap(devcap, "p", 2.0) == pytest.approx(0.8)
+    middle = (periphery_study.DEVCAP_LENGTHS[0] + periphery_study.DEVCAP_LENGTHS[1]) / 2
+    assert periphery_study.gate_cap(devcap, "n", 0.5, middle) == pytest.approx(1.0)
+    assert periphery_study.drain_cap(devcap, "p", 2.0) == pytest.approx(0.8)
 
 
 # SIZES AND NETLISTS
 def test_sizes_come_from_the_floorplan_with_overrides():
-    sizes = sizing.periphery_sizes({"keeper": (150, 2000)})
+    sizes = common.periphery_sizes({"keeper": (150, 2000)})
     assert sizes["keeper"] == (0.15, 2.0)
-    assert set(sizes) == set(sizing.ROLES)
+    assert set(sizes) == set(common.ROLES)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -225,38 +228,38 @@ def test_sizes_come_from_the_floorplan_with_overrides():
     ({"sense_n": (100, 500)}, "below the kit"),
 ])
 def test_sizes_refuse_a_bad_entry(monkeypatch, change, message):
-    monkeypatch.setattr(sizing.floorplan, "SIZES", {**sizing.floorplan.SIZES, **change})
-    with pytest.raises(sizing.MeasurementError, match=message):
-        sizing.periphery_sizes()
+    monkeypatch.setattr(common.floorplan, "SIZES", {**common.floorplan.SIZES, **change})
+    with pytest.raises(common.MeasurementError, match=message):
+        common.periphery_sizes()
 
 
 def test_sizes_refuse_a_missing_role(monkeypatch):
-    monkeypatch.setattr(sizing.floorplan, "SIZES", {role: size for role, size in sizing.floorplan.SIZES.items()
+    monkeypatch.setattr(common.floorplan, "SIZES", {role: size for role, size in common.floorplan.SIZES.items()
                                                    if role != "nand_p"})
-    with pytest.raises(sizing.MeasurementError, match="no nand_p"):
-        sizing.periphery_sizes()
+    with pytest.raises(common.MeasurementError, match="no nand_p"):
+        common.periphery_sizes()
 
 
 @pytest.mark.parametrize("text", ["keeper=150", "gate=150,130", "keeper=0.15,1"])
 def test_size_option_refuses(text):
     with pytest.raises(Exception, match="ROLE=WIDTH,LENGTH"):
-        sizing.parse_size(text)
+        runner.parse_size(text)
 
 
 def precharge_cell(text=None):
     text = text or (CASES / "precharge.spice").read_text()
-    return sizing.Cell(text, "tincup_precharge", sizing.PERIPHERY_CELLS["tincup_precharge"][0])
+    return common.Cell(text, "tincup_precharge", common.PERIPHERY_CELLS["tincup_precharge"][0])
 
 
 def test_extracted_precharge_matches_its_sizes_with_fingers_summed():
-    sizing.check_precharge(precharge_cell(), CHOSEN)
+    common.check_precharge(precharge_cell(), CHOSEN)
     assert precharge_cell().wire("PREB") == pytest.approx(1.117781e-15)
 
 
 @pytest.mark.parametrize("role, size", [("keeper", (0.15, 1.0)), ("sense_n", (0.15, 0.5)), ("precharge", (0.5, 0.13))])
 def test_extracted_precharge_refuses_other_sizes(role, size):
-    with pytest.raises(sizing.MeasurementError, match=f"the {role} is"):
-        sizing.check_precharge(precharge_cell(), {**CHOSEN, role: size})
+    with pytest.raises(common.MeasurementError, match=f"the {role} is"):
+        common.check_precharge(precharge_cell(), {**CHOSEN, role: size})
 
 
 @pytest.mark.parametrize("change, message", [
@@ -266,19 +269,19 @@ def test_extracted_precharge_refuses_other_sizes(role, size):
     (lambda text: text.replace("ML PREB MISS VDD VSS", "ML MISS PREB VDD VSS", 1), "has the ports"),
 ], ids=["missing sense", "garbled value", "resistor", "port order"])
 def test_extracted_precharge_refuses_a_garbled_netlist(change, message):
-    with pytest.raises(sizing.MeasurementError, match=message):
-        sizing.check_precharge(precharge_cell(change((CASES / "precharge.spice").read_text())), CHOSEN)
+    with pytest.raises(common.MeasurementError, match=message):
+        common.check_precharge(precharge_cell(change((CASES / "precharge.spice").read_text())), CHOSEN)
 
 
 def driver_cell(text=None):
     text = text or (CASES / "sldriver.spice").read_text()
-    return sizing.Cell(text, "tincup_sldriver", sizing.PERIPHERY_CELLS["tincup_sldriver"][0])
+    return common.Cell(text, "tincup_sldriver", common.PERIPHERY_CELLS["tincup_sldriver"][0])
 
 
 def test_extracted_driver_matches_its_sizes():
-    sizing.check_driver(driver_cell(), CHOSEN)
-    with pytest.raises(sizing.MeasurementError, match="devices of driver_p are 1.600 um wide"):
-        sizing.check_driver(driver_cell(), {**CHOSEN, "driver_p": (1.2, 0.13)})
+    common.check_driver(driver_cell(), CHOSEN)
+    with pytest.raises(common.MeasurementError, match="devices of driver_p are 1.600 um wide"):
+        common.check_driver(driver_cell(), {**CHOSEN, "driver_p": (1.2, 0.13)})
 
 
 def test_extracted_driver_is_checked_role_by_role():
@@ -288,20 +291,20 @@ def test_extracted_driver_is_checked_role_by_role():
     text = text.replace("SLB COMPB VDD VDD sg13_lv_pmos w=8e-07", "SLB COMPB VDD VDD sg13_lv_pmos w=6.5e-07")
     text = text.replace("TRUEB EVAL VDD VDD sg13_lv_pmos w=1.5e-07", "TRUEB EVAL VDD VDD sg13_lv_pmos w=3e-07")
     text = text.replace("COMPB EVAL VDD VDD sg13_lv_pmos w=1.5e-07", "COMPB EVAL VDD VDD sg13_lv_pmos w=3e-07")
-    with pytest.raises(sizing.MeasurementError, match="devices of (nand_p|driver_p)"):
-        sizing.check_driver(driver_cell(text), CHOSEN)
+    with pytest.raises(common.MeasurementError, match="devices of (nand_p|driver_p)"):
+        common.check_driver(driver_cell(text), CHOSEN)
 
 
 def test_driver_device_without_a_role_fails():
     text = (CASES / "sldriver.spice").read_text().replace("X$1 SKB SK VDD", "X$1 SKB SL VDD")
-    with pytest.raises(sizing.MeasurementError, match="X\\$1 .* has no role"):
+    with pytest.raises(common.MeasurementError, match="X\\$1 .* has no role"):
         driver_cell(text).roles()
 
 
 def test_fourfold_copy_widens_only_the_keeper():
     text = precharge_cell().resized(CHOSEN, {"keeper": (1200, 1000)})
     copy = precharge_cell(text)
-    sizing.check_precharge(copy, {**CHOSEN, "keeper": (1.2, 1.0)})
+    common.check_precharge(copy, {**CHOSEN, "keeper": (1.2, 1.0)})
     assert text.count("w=6e-07") == 2
     assert [device[1:] for device in copy.devices if device[0] != "X$1" and device[0] != "X$5"] == \
         [device[1:] for device in precharge_cell().devices if device[0] != "X$1" and device[0] != "X$5"]
@@ -320,7 +323,7 @@ def test_resized_copy_drops_fingers_below_the_minimum_width(width, fingers):
     keepers = copy.role("sg13_lv_pmos", "MISS", ("ML", "VDD"))
     assert len(keepers) == fingers
     assert sum(finger_width for _, finger_width, _ in keepers) == pytest.approx(width / 1000)
-    assert min(finger_width for _, finger_width, _ in keepers) >= sizing.MIN_WIDTH - 1e-9
+    assert min(finger_width for _, finger_width, _ in keepers) >= common.MIN_WIDTH - 1e-9
 
 
 def test_eval_moves_next_to_the_output_of_both_stacks():
@@ -333,12 +336,12 @@ def test_eval_moves_next_to_the_output_of_both_stacks():
     moved = driver_cell(text).eval_at_output()
     gates = {name: nets[1] for name, nets, _, _, _ in moved.devices}
     assert (gates["X$8"], gates["X$10"], gates["X$16"], gates["X$18"]) == ("EVAL", "SMB", "EVAL", "SMB")
-    sizing.check_driver(moved, CHOSEN)
+    common.check_driver(moved, CHOSEN)
 
 
 def test_eval_order_refuses_a_broken_stack():
     text = (CASES / "sldriver.spice").read_text().replace("X$9 TRUE1 SK TRUE2", "X$9 TRUE3 SK TRUE2")
-    with pytest.raises(sizing.MeasurementError, match="not a chain"):
+    with pytest.raises(common.MeasurementError, match="not a chain"):
         driver_cell(text).eval_at_output()
 
 
@@ -354,8 +357,8 @@ def wired_driver():
 
 def test_hand_figure_adds_the_extracted_driver_wire_of_the_switching_nets():
     devcap = {"gn1": 1.0, "gn2": 3.0, "gp1": 2.0, "gp2": 2.0, "dn": 0.5, "dp": 0.4}
-    bare = sizing.hand_capacitances(devcap, CHOSEN)
-    wired = sizing.hand_capacitances(devcap, CHOSEN, precharge_cell(), driver_cell(wired_driver()))
+    bare = periphery_study.hand_capacitances(devcap, CHOSEN)
+    wired = periphery_study.hand_capacitances(devcap, CHOSEN, precharge_cell(), driver_cell(wired_driver()))
     assert wired["driver_sl"] - bare["driver_sl"] == pytest.approx(1.5 + 0.4 + 2 * 0.1)
     assert wired["driver_slb"] - bare["driver_slb"] == pytest.approx(1.7 + 1.2)
     assert wired["eval"] - bare["eval"] == pytest.approx(0.8)
@@ -367,20 +370,20 @@ def test_hand_driver_term_follows_the_rising_line(key):
     capacitance = {"ml": 1.0, "miss": 1.0, "preb": 1.0, "driver_sl": 4.0, "driver_slb": 6.0, "eval": 1.0}
     tile = SimpleNamespace(wire=lambda net: 1e-15)
     charge = SimpleNamespace(get=lambda name: 0.0)
-    hand = sizing.hand_terms(key, tile, charge, capacitance, VDD)[0]
+    hand = periphery_study.hand_terms(key, tile, charge, capacitance, VDD)[0]
     rising = key.count("1") * 4.0 + key.count("0") * 6.0
-    assert hand["driver"] == pytest.approx(rising * VDD**2 / sizing.LINE_BITS)
+    assert hand["driver"] == pytest.approx(rising * VDD**2 / periphery_study.LINE_BITS)
 
 
 @pytest.mark.parametrize("first, second", [(0.80, 0.83), (0.83, 0.80)])
 def test_candidate_takes_the_slower_corner(first, second):
     def segment(delay, down):
-        figures = {f"periphery.segment.{name}": 1.0 for name in sizing.CANDIDATE_SEGMENT}
+        figures = {f"periphery.segment.{name}": 1.0 for name in periphery_study.CANDIDATE_SEGMENT}
         figures.update({"periphery.segment.from_line_ns": delay, "periphery.segment.line_down_ps": down})
         return SimpleNamespace(get=figures.__getitem__)
 
     energy = SimpleNamespace(get=lambda name: 12.0 if name.endswith(("ml_fj", "sense_fj", "preb_fj")) else 96.0)
-    figures = sizing.candidate_figures([segment(first, 1000 * second), segment(second, 1000 * first)], energy, 0.5)
+    figures = periphery_study.candidate_figures([segment(first, 1000 * second), segment(second, 1000 * first)], energy, 0.5)
     assert figures["from_line_ns"] == 0.83 and figures["line_down_ps"] == 830
     assert figures["total_fj_per_bit"] == pytest.approx(6.0)
     assert figures["block_fj_per_bit"] == pytest.approx(6.5)
@@ -392,8 +395,8 @@ def test_candidate_takes_the_slower_corner(first, second):
     ("periphery.keeper.leak_na = 2,5\nperiphery.lost_states = 0\n", "cannot read"),
 ], ids=["no lost_states", "unevaluated vector", "garbled"])
 def test_periphery_log_refuses(log, message):
-    with pytest.raises(sizing.MeasurementError, match=message):
-        sizing.PeripheryJob.read(None, log)
+    with pytest.raises(common.MeasurementError, match=message):
+        periphery_study.PeripheryJob.read(None, log)
 
 
 # THE STUDY ON FAKE LOGS
@@ -454,7 +457,7 @@ def fake_figures(name):
     if name.startswith(("periphery_energy", "periphery_overlap", "periphery_candidate")):
         return energy_figures(name)
     if name.startswith("periphery_charge"):
-        return {**{f"periphery.cap.{line}{bit}_ff": 0.5 for bit in sizing.BITS for line in ("sl", "slb")},
+        return {**{f"periphery.cap.{line}{bit}_ff": 0.5 for bit in common.BITS for line in ("sl", "slb")},
                 "periphery.cap.ml0_ff": 5.0, "periphery.cap.ml1_ff": 5.0}
     if name == "periphery_devcap":
         return {f"periphery.devcap.{part}_ff": value for part, value in
@@ -471,8 +474,8 @@ def fake_figures(name):
 @pytest.fixture
 def fake_study(monkeypatch, tmp_path):
     """The periphery study with its runs served from fake_figures, changed by the test's table."""
-    study.scratch_root(monkeypatch, tmp_path, sizing, COLUMN / "bit.spice")
-    monkeypatch.setattr(sizing.floorplan, "SIZES", {**sizing.floorplan.SIZES, **{
+    study.scratch_root(monkeypatch, tmp_path, COLUMN / "bit.spice")
+    monkeypatch.setattr(common.floorplan, "SIZES", {**common.floorplan.SIZES, **{
         role: (round(width * 1000), round(length * 1000)) for role, (width, length) in CHOSEN.items()}})
     changes = {}
 
@@ -489,25 +492,25 @@ def fake_study(monkeypatch, tmp_path):
                 lines += [f"{key} = {value}" for key, value in replacement.items()]
         return "\n".join(lines) + "\n"
 
-    monkeypatch.setattr(sizing, "simulate", simulate)
+    monkeypatch.setattr(common, "simulate", simulate)
     return changes
 
 
 def results():
-    lines = (sizing.BUILD / "periphery.txt").read_text().splitlines()
+    lines = (common.BUILD / "periphery.txt").read_text().splitlines()
     return {key: float(value) for key, value in (line.split(" = ") for line in lines)}
 
 
-def fails(capsys, message):
+def fails(capsys, message, short=False):
     with pytest.raises(SystemExit) as stop:
-        sizing.main(["periphery", "--jobs", "1"])
+        runner.main(["periphery", "--jobs", "1", *(["--short"] if short else [])])
     assert stop.value.code not in (0, None)
     assert message in capsys.readouterr().err
-    assert not (sizing.BUILD / "periphery.txt").exists()
+    assert not (common.BUILD / ("ci" if short else "") / "periphery.txt").exists()
 
 
 def test_study_runs_schematic_level_cells_without_extraction(fake_study, capsys):
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     figures = results()
     assert figures["periphery.extracted.precharge"] == 0 and figures["periphery.extracted.sldriver"] == 0
     out = capsys.readouterr().out
@@ -521,26 +524,26 @@ def test_study_runs_schematic_level_cells_without_extraction(fake_study, capsys)
 
 
 def test_study_takes_the_extracted_cells_and_widens_their_keeper(fake_study, capsys):
-    shutil.copy(CASES / "precharge.spice", sizing.PEX / "tincup_precharge.spice")
-    shutil.copy(CASES / "sldriver.spice", sizing.PEX / "tincup_sldriver.spice")
-    sizing.main(["periphery", "--jobs", "1"])
+    shutil.copy(CASES / "precharge.spice", common.PEX / "tincup_precharge.spice")
+    shutil.copy(CASES / "sldriver.spice", common.PEX / "tincup_sldriver.spice")
+    runner.main(["periphery", "--jobs", "1"])
     assert results()["periphery.extracted.precharge"] == 1
     assert results()["periphery.extracted.sldriver"] == 1
     assert "extracted netlist build/pex/tincup_precharge.spice" in capsys.readouterr().out
-    copy = (sizing.BUILD / "periphery" / "tincup_precharge.fourfold.spice").read_text()
+    copy = (common.BUILD / "periphery" / "tincup_precharge.fourfold.spice").read_text()
     assert copy.count("w=6e-07") == 2
-    top = (sizing.BUILD / "runs" / "periphery_fourfold_ss_cold_key0" / "top.cir").read_text()
+    top = (common.BUILD / "runs" / "periphery_fourfold_ss_cold_key0" / "top.cir").read_text()
     assert "tincup_precharge.fourfold.spice" in top and "pex/tincup_sldriver.spice" in top
 
 
 def test_study_refuses_an_extraction_with_other_sizes(fake_study, capsys):
     text = (CASES / "precharge.spice").read_text().replace("w=3e-07 l=1.3e-07", "w=5e-07 l=1.3e-07")
-    (sizing.PEX / "tincup_precharge.spice").write_text(text)
+    (common.PEX / "tincup_precharge.spice").write_text(text)
     fails(capsys, "the precharge is 0.500 um wide")
 
 
 def test_study_fails_without_a_column(fake_study, capsys):
-    (sizing.PEX / "tincup_bit.spice").unlink()
+    (common.PEX / "tincup_bit.spice").unlink()
     fails(capsys, "cannot be simulated")
 
 
@@ -548,7 +551,7 @@ def test_study_fails_without_a_column(fake_study, capsys):
 def test_study_takes_the_slower_key_sense(fake_study, first, second):
     fake_study["periphery_segment_ss_cold_key0"] = {"periphery.segment.from_line_ns": first}
     fake_study["periphery_segment_ss_cold_key1"] = {"periphery.segment.from_line_ns": second}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     assert results()["periphery.segment.ss_cold.from_line_ns"] == 0.71
 
 
@@ -556,11 +559,11 @@ def test_study_takes_the_slower_key_sense(fake_study, first, second):
 def test_study_takes_the_worst_leakage_ratio(fake_study, first, second):
     fake_study["periphery_leakage_0_gated"] = {"periphery.leakage.total_na": first}
     fake_study["periphery_leakage_X_gated"] = {"periphery.leakage.total_na": second}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     assert results()["periphery.leakage.ratio_pct"] == pytest.approx(100 * 10 / 24, rel=1e-3)
 
 
-@pytest.mark.parametrize("pattern, replacement, message", [
+FAILURES = [
     ("periphery_false_fs_hot_key1", {"periphery.segment.word1_missed": 1}, "1 false misses at fs_hot"),
     ("periphery_keeper_000000", {"periphery.keeper.keeper_na": 60}, "times the demand"),
     ("periphery_keeper_111111", {"periphery.keeper.hold_ml_min": 0.89}, "a matching ML fell"),
@@ -573,16 +576,26 @@ def test_study_takes_the_worst_leakage_ratio(fake_study, first, second):
     ("periphery_energy_111111_miss", {"periphery.energy.cycle2.missed_words": 1}, "missed_words = 1"),
     ("periphery_timing_sf_cold_r3", {"periphery.lost_states": 1}, "storage nodes left their rail"),
     ("periphery_trip_ff_hot", {"periphery.trip.cell_v": "0,5"}, "cannot read"),
-], ids=["false miss", "weak keeper", "drooping ML", "word 1 missed", "slow precharge", "line kept high",
-        "holding current",
-        "line and driver past 20%", "one-cycle window agrees", "word kept", "lost state", "garbled"])
+]
+FAILURE_IDS = ["false miss", "weak keeper", "drooping ML", "word 1 missed", "slow precharge", "line kept high",
+               "holding current", "line and driver past 20%", "one-cycle window agrees", "word kept", "lost state",
+               "garbled"]
+
+
+@pytest.mark.parametrize("pattern, replacement, message", FAILURES, ids=FAILURE_IDS)
 def test_study_fails(fake_study, capsys, pattern, replacement, message):
     fake_study[pattern] = replacement
     fails(capsys, message)
 
 
+@pytest.mark.parametrize("pattern, replacement, message", FAILURES, ids=FAILURE_IDS)
+def test_short_study_fails(fake_study, capsys, pattern, replacement, message):
+    fake_study[pattern] = replacement
+    fails(capsys, message, short=True)
+
+
 def test_study_fails_on_a_limit_outside_the_bracket(fake_study, capsys, monkeypatch):
-    monkeypatch.setattr(sizing, "TIMING_BRACKET_PS", (30.0, 320.0))
+    monkeypatch.setattr(periphery_study, "TIMING_BRACKET_PS", (30.0, 320.0))
     fails(capsys, "outside the bracket")
 
 
@@ -591,12 +604,12 @@ def test_study_fails_on_a_limit_outside_the_bracket(fake_study, capsys, monkeypa
     ("periphery_keeper_111111", "periphery.keeper.hold_ml_min", 0.9, 0.899, "a matching ML fell"),
     ("periphery_segment_sf_cold_key0", "periphery.segment.ml_precharged", 0.98, 0.979, "precharge phase"),
     ("periphery_segment_sf_cold_key0", "periphery.segment.precharge_ns", 0.999, 1.0, "precharge phase"),
-    ("periphery_segment_ss_hot_key1", "periphery.segment.line_down_ps", 1e3 * sizing.EVAL_GAP_NS,
-     1e3 * sizing.EVAL_GAP_NS + 0.1, "gap before PREB falls"),
+    ("periphery_segment_ss_hot_key1", "periphery.segment.line_down_ps", 1e3 * periphery_study.EVAL_GAP_NS,
+     1e3 * periphery_study.EVAL_GAP_NS + 0.1, "gap before PREB falls"),
 ], ids=["keeper margin", "hold level", "precharged level", "precharge time", "EVAL to PREB gap"])
 def test_study_limits(fake_study, capsys, pattern, name, good, bad, message):
     fake_study[pattern] = {name: good}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     fake_study[pattern] = {name: bad}
     fails(capsys, message)
 
@@ -605,7 +618,7 @@ def test_study_limits(fake_study, capsys, pattern, name, good, bad, message):
 def test_study_takes_the_larger_leakage_of_the_keys(fake_study, first, second):
     fake_study["periphery_keeper_111111"] = {"periphery.keeper.leak_na": first}
     fake_study["periphery_keeper_000000"] = {"periphery.keeper.leak_na": second}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     assert results()["periphery.keeper.leak_na"] == 30.0
 
 
@@ -613,7 +626,7 @@ def test_study_takes_the_larger_leakage_of_the_keys(fake_study, first, second):
 def test_study_takes_the_worse_energy_key(fake_study, first, second):
     fake_study["periphery_energy_111111_miss"] = {"periphery.energy.cycle2.preb_fj": first * 12}
     fake_study["periphery_energy_101010_miss"] = {"periphery.energy.cycle2.preb_fj": second * 12}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     figures = results()
     assert figures["periphery.energy.worst_key"] == (63 if first > second else 42)
     totals = [figures[f"periphery.energy.key{key}.total_fj_per_bit"] for key in ("111111", "101010")]
@@ -624,7 +637,7 @@ def test_study_takes_the_worse_energy_key(fake_study, first, second):
 def test_study_takes_the_slowest_line_fall_as_the_gap(fake_study, first, second):
     fake_study["periphery_segment_ss_hot_key0"] = {"periphery.segment.line_down_ps": first}
     fake_study["periphery_segment_ss_cold_key1"] = {"periphery.segment.line_down_ps": second}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     figures = results()
     assert figures["periphery.gap.needed_ps"] == 540
     assert figures[f"periphery.gap.corner.{'ss_hot' if first > second else 'ss_cold'}"] == 1
@@ -634,7 +647,7 @@ def test_study_reads_a_fourfold_miss_that_never_comes_as_the_window(fake_study, 
     fake_study["periphery_fourfold_ss_cold_key1"] = {"periphery.segment.word0_missed": 0,
                                                      "periphery.segment.from_line_ns": 2.0,
                                                      "periphery.segment.from_eval_ns": 2.0}
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     figures = results()
     assert "fourfold keeper ss_cold: no miss while EVAL was high (2.0 ns)" in capsys.readouterr().out
     assert figures["periphery.fourfold.ss_cold.missed"] == 0 and figures["periphery.fourfold.sf_cold.missed"] == 1
@@ -644,43 +657,63 @@ def test_study_reads_a_fourfold_miss_that_never_comes_as_the_window(fake_study, 
 
 
 def test_study_resizes_an_extracted_cell_for_a_given_size(fake_study, capsys):
-    shutil.copy(CASES / "precharge.spice", sizing.PEX / "tincup_precharge.spice")
-    shutil.copy(CASES / "sldriver.spice", sizing.PEX / "tincup_sldriver.spice")
-    sizing.main(["periphery", "--jobs", "1", "--size", "driver_n=150,130"])
+    shutil.copy(CASES / "precharge.spice", common.PEX / "tincup_precharge.spice")
+    shutil.copy(CASES / "sldriver.spice", common.PEX / "tincup_sldriver.spice")
+    runner.main(["periphery", "--jobs", "1", "--size", "driver_n=150,130"])
     figures = results()
     assert (figures["periphery.extracted.sldriver"], figures["periphery.resized.sldriver"]) == (1, 1)
     assert (figures["periphery.extracted.precharge"], figures["periphery.resized.precharge"]) == (1, 0)
     assert "resized to the given sizes" in capsys.readouterr().out
-    copy = driver_cell((sizing.BUILD / "periphery" / "tincup_sldriver.sized.spice").read_text())
-    sizing.check_driver(copy, {**CHOSEN, "driver_n": (0.15, 0.13)})
-    top = (sizing.BUILD / "runs" / "periphery_segment_tt_key0" / "top.cir").read_text()
-    assert "tincup_sldriver.sized.spice" in top and f".param tgap={sizing.EVAL_GAP_NS:g}n" in top
+    copy = driver_cell((common.BUILD / "periphery" / "tincup_sldriver.sized.spice").read_text())
+    common.check_driver(copy, {**CHOSEN, "driver_n": (0.15, 0.13)})
+    top = (common.BUILD / "runs" / "periphery_segment_tt_key0" / "top.cir").read_text()
+    assert "tincup_sldriver.sized.spice" in top and f".param tgap={periphery_study.EVAL_GAP_NS:g}n" in top
 
 
 def test_study_checks_the_extraction_against_sizes_before_resizing(fake_study, capsys):
     text = (CASES / "sldriver.spice").read_text().replace("w=4e-07", "w=3e-07")
-    (sizing.PEX / "tincup_sldriver.spice").write_text(text)
+    (common.PEX / "tincup_sldriver.spice").write_text(text)
     with pytest.raises(SystemExit):
-        sizing.main(["periphery", "--jobs", "1", "--size", "driver_n=300,130"])
+        runner.main(["periphery", "--jobs", "1", "--size", "driver_n=300,130"])
     assert "devices of driver_n are 0.600 um wide" in capsys.readouterr().err
 
 
 def test_study_adds_the_extracted_driver_wire_to_the_hand_figure(fake_study):
-    (sizing.PEX / "tincup_sldriver.spice").write_text(wired_driver())
-    sizing.main(["periphery", "--jobs", "1"])
+    (common.PEX / "tincup_sldriver.spice").write_text(wired_driver())
+    runner.main(["periphery", "--jobs", "1"])
     wired = results()
-    (sizing.PEX / "tincup_sldriver.spice").unlink()
-    sizing.main(["periphery", "--jobs", "1"])
+    (common.PEX / "tincup_sldriver.spice").unlink()
+    runner.main(["periphery", "--jobs", "1"])
     bare = results()
     assert wired["periphery.hand.c_driver_sl_ff"] - bare["periphery.hand.c_driver_sl_ff"] == pytest.approx(2.1)
     assert wired["periphery.hand.c_eval_ff"] - bare["periphery.hand.c_eval_ff"] == pytest.approx(0.8)
 
 
 def test_stack_order_candidate_needs_the_extracted_driver(fake_study):
-    sizing.main(["periphery", "--jobs", "1"])
+    runner.main(["periphery", "--jobs", "1"])
     assert "periphery.candidate.EVAL_at_output.total_fj_per_bit" not in results()
-    shutil.copy(CASES / "sldriver.spice", sizing.PEX / "tincup_sldriver.spice")
-    sizing.main(["periphery", "--jobs", "1"])
+    shutil.copy(CASES / "sldriver.spice", common.PEX / "tincup_sldriver.spice")
+    runner.main(["periphery", "--jobs", "1"])
     assert "periphery.candidate.EVAL_at_output.total_fj_per_bit" in results()
-    copy = (sizing.BUILD / "periphery" / f"tincup_sldriver.candidate{len(sizing.CANDIDATES)}.spice").read_text()
+    copy = (common.BUILD / "periphery" / f"tincup_sldriver.candidate{len(periphery_study.CANDIDATES)}.spice").read_text()
     assert "X$8 TRUEB EVAL TRUE1" in copy
+
+
+# SHORT FORM
+def test_short_study_runs_the_chosen_sizes_and_no_candidate(fake_study):
+    runner.main(["periphery", "--short", "--jobs", "1"])
+    folders = {path.name for path in (common.BUILD / "ci" / "runs").iterdir()}
+    assert {"periphery_trip_tt", "periphery_keeper_111111", "periphery_segment_sf_cold_key1",
+            "periphery_fourfold_ss_cold_key0", "periphery_timing_ff_hot_r0", "periphery_false_fs_hot_key1",
+            "periphery_leakage_X_gated", "periphery_energy_101010_match", "periphery_charge_111111",
+            "periphery_overlap", "periphery_devcap"} <= folders
+    assert not any(name.startswith("periphery_candidate") for name in folders)
+    lines = (common.BUILD / "ci" / "periphery.txt").read_text().splitlines()
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in lines)}
+    assert "periphery.candidate.chosen.total_fj_per_bit" in figures
+    assert not [key for key in figures if key.startswith("periphery.candidate.")
+                and not key.startswith("periphery.candidate.chosen.")]
+
+    runner.main(["periphery", "--jobs", "1"])
+    assert any(path.name.startswith("periphery_candidate") for path in (common.BUILD / "runs").iterdir())
+

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from study import sizing
+from study import module
 from tincup.spice import NetlistError, lvs_form
 from tincup.studycells import study_cells
 
@@ -13,7 +13,7 @@ SCHEMATIC = ROOT / "build" / "schematic" / "tincup_bit.spice"
 
 
 def chosen():
-    return sizing().chosen_sizes()
+    return module("common").chosen_sizes()
 
 
 def substituted(text, values):
@@ -66,7 +66,7 @@ def test_a_resized_study_bit_differs():
 
 
 def test_the_study_runs_only_generated_cells():
-    study = sizing()
+    study = module("common")
     job = study.Job("probe", "snm.spice", "tt", {})
     assert job.includes == [study.BUILD / "cells.spice", study.SIZING / "benchcells.spice"]
     assert "sg13_lv" not in (ROOT / "sizing" / "benchcells.spice").read_text()
@@ -106,7 +106,7 @@ def test_a_store_with_a_fourth_device_on_d_fails():
 
 
 def test_the_study_stops_without_the_schematic(monkeypatch, tmp_path):
-    study = sizing()
+    study = module("common")
     monkeypatch.setattr(study, "ROOT", tmp_path)
     monkeypatch.setattr(study, "BUILD", tmp_path / "build" / "sizing")
     with pytest.raises(study.MeasurementError, match="make schematic"):

@@ -34,7 +34,7 @@ The bit's SNM and write testbenches (xschem/tb, netlisted by `make benches` into
 
 | Folder | Contents |
 |---|---|
-| `tincup/` | drawing helpers (`draw.py`), the kit's layers and rules (`tech.py`), the bit column's pitch, tracks and device sizes (`floorplan.py`) |
+| `tincup/` | the list of cells with what each needs (`catalog.py`, read by the Makefile and `scripts/datasheets.sh` and held to the sign-off configuration, the generators, `cace/` and `xschem/` by `tests/test_catalog.py`), drawing helpers (`draw.py`), the kit's layers and rules (`tech.py`), the bit column's pitch, tracks and device sizes (`floorplan.py`) |
 | `tincup/cells/` | one generator for each cell, and the tilers of the bit and the two-word tile |
 | `xschem/` | schematics and symbols |
 | `sizing/` | the sizing study's decks and runner |
