@@ -75,7 +75,7 @@ leakage: pex
 views: gds
 	klayout -zz -r scripts/render.py -rd gds=build/gds -rd out=doc/images
 
-datasheets: pex
+datasheets: schematic
 	bash scripts/datasheets.sh -j $(JOBS)
 
 # CI runs the study's short form (the chosen sizes, no candidate sweeps); make sizing runs it whole.

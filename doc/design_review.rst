@@ -39,10 +39,11 @@ First review
        stack, 0.81 fJ per bit at tt before wiring (``python3 sizing/run.py
        segment``, run by ``make test``). On the extracted tile, ML and SL
        come to 5.27 fJ per bit at tt (``python3 sizing/run.py column``).
-       With the extracted precharge cell and driver the table comes to
-       7.36 fJ per bit, and 7.98 fJ with a 0.62 fJ allowance for the block's
-       wiring, against the 8 fJ row (``python3 sizing/run.py periphery``).
-       The block's energy testbench must confirm the thin margin.
+       With the compact precharge cell and the driver, extracted, the
+       table comes to 7.03 fJ per bit, and 7.65 fJ with a 0.62 fJ allowance
+       for the block's wiring, against the 8 fJ row (``python3
+       sizing/run.py periphery``). The block's energy testbench must
+       confirm it.
    * - DR3
      - high
      - The narrow-width effect hides a halved compare width, and 0.075 um
@@ -57,12 +58,13 @@ First review
      - A fourfold keeper slows the miss but does not stop it.
      - Keeper sized by a written rule, length fixed before layout.
      - ``python3 sizing/run.py periphery`` (run by ``make test``) writes the
-       keeper rule at ff_hot over a 100 ns evaluate phase. The 0.15/1.0 um
-       keeper carries 1.6 uA at 0.9 VDD against 33 nA of leakage and
-       coupling, a margin of 48. The fourfold copy slows the miss at ss_cold
-       from 0.83 to 1.47 ns (+78%), within 1.5 ns, so the fault
-       (``tincup:faults:keeper_widened``) is aimed at the datasheet's own
-       delay row at ss_cold when the block is built.
+       keeper rule at ff_hot over a 100 ns evaluate phase. The keeper was
+       chosen again on the compact precharge cell. The 0.15/0.5 um keeper
+       carries 3.3 uA at 0.9 VDD against 33 nA of leakage and coupling, a
+       margin of 98. Its fourfold copy gives no miss in the 2.0 ns evaluate
+       window at ss_cold or sf_cold, so the fault
+       (``tincup:faults:keeper_widened``) is aimed at search_delay when the
+       block is built.
    * - DR5
      - medium
      - With the diode deleted the retention SNM lands on the 60 mV limit.
@@ -340,8 +342,12 @@ Third review and the block plan
        estimated block allowance.
      - At least 1 fJ of margin bought in the cells before the block is
        tiled.
-     - Open (``tincup:study:column_aims`` in ``signoff/pending``). The
-       compact precharge cell and the mirrored columns carry it.
+     - Partly covered. The compact precharge cell, with a 0.15/0.5 um keeper
+       and a 0.2 um precharge device, took the periphery table from 7.360
+       to 7.028 fJ per bit, and the block estimate to 7.650 fJ (``make -C
+       sizing``, doc/sizing.rst "Compact precharge cell"). The mirrored
+       columns carry the rest (``tincup:study:energy_margin`` in
+       ``signoff/pending``).
    * - DR24
      - high
      - A shorter halo moves the search-line capacitance by -15% to +23%.

@@ -32,7 +32,7 @@ tincup_tile       25.44 x 14.80   25.44 x 15.58   two words of six bits, the
                                                   sizing study's column
 tincup_footer     3.75 x 7.40     3.75 x 8.18     central column, one per
                                                   segment
-tincup_precharge  4.04 x 7.40     4.04 x 8.18     central column, one per
+tincup_precharge  3.08 x 7.40     3.08 x 8.18     central column, one per
                                                   segment
 tincup_sldriver   4.24 x 6.75     4.34 x 7.32     under each bit column
 tincup_guard      box + 1.72      box + 1.72      around the block
@@ -151,9 +151,9 @@ tincup_precharge
 Port    Dir.    Layer   Position (um)                        Pieces
 ======  ======  ======  ===================================  ================
 ML      inout   Metal3  y = 3.215, from the left edge to     1
-                        x = 1.685
+                        x = 1.695
 PREB    in      Metal2  x = 0.62, full height                1
-MISS    out     Metal3  y = 4.00, from x = 3.32 to the       1
+MISS    out     Metal3  y = 1.405, from x = 2.36 to the      1
                         right edge
 VDD     inout   Metal1  rails at y = 0 and 7.40              2, joined above
 VSS     inout   Metal1  rails at y = 2.78 and 4.62           2, joined inside
@@ -347,11 +347,11 @@ testbenches, and the setup and hold are its trials on the driver loaded by
 Figure                               Value       Source
 ===================================  ==========  ==============================
 precharge, PREB low                  1.0 ns      study cycle. ML reaches 98%
-                                                 from 0 V in at most 0.671 ns
+                                                 from 0 V in at most 0.829 ns
                                                  (ss_hot)
 EVAL rising after PREB rises         0.2 ns      study cycle
 evaluate, EVAL high                  2.0 ns      study cycle. EVAL to MISS
-                                                 takes at most 1.344 ns
+                                                 takes at most 1.320 ns
                                                  (ss_hot)
 EVAL falling before PREB falls       0.8 ns      study cycle. The line needs
                                                  482 ps to fall (ss_hot)
@@ -421,7 +421,7 @@ Floorplan of a word
    | line   |       |     |       | seg. 0 | seg. 0    | gate  | seg. 1    | seg. 1 |       |     |        |
    | driver |       |     |       |        |           |       | mirrored  | mirr.  |       |     |        |
    +--------+-------+-----+-------+--------+-----------+-------+-----------+--------+-------+-----+--------+
-     R2       4.24          4.24    3.75     4.04        R2      4.04        3.75     4.24          4.24
+     R2       4.24          4.24    3.75     3.08        R2      3.08        3.75     4.24          4.24
 
 The word is 7.40 um high, and the widths are in um. The word-line driver
 and the match gate (R2) are not drawn yet. Segment 1's precharge cell and
@@ -432,7 +432,7 @@ its ML inside the precharge cell, so the two segments share neither. The
 footer carries ML and both word lines across, and the precharge cell both
 word lines, when the word tiler asks for them (``feed_through=True`` and
 ``word_lines=True``). The Release 1 cells of a word, 12 bits and two
-footers and precharge cells, are 66.46 um wide. Each tap column adds
+footers and precharge cells, are 64.54 um wide. Each tap column adds
 4.24 um.
 
 Tiling

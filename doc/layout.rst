@@ -133,28 +133,63 @@ Match-line periphery
 
 The precharge cell (tincup_precharge) sits in the word row right of a
 segment's last bit and has the word pitch, 7.40 um, as its height. It is
-4.04 um wide at the chosen sizes. Its rails are those of the bit: well-tie
-VDD rails at 0 and 7.40 um, substrate-tie VSS rails at 2.78 and 4.62 um,
-joined by a Metal1 strap on the edge track. The two VDD rails are left to
-the level above, as in the bit, because a Metal2 strap beside the PREB track
-had put 1.0 fF of coupling on PREB.
+3.08 um wide at the chosen sizes (4.04 um before the compact redraw). Its
+rails are those of the bit: well-tie VDD rails at 0 and 7.40 um,
+substrate-tie VSS rails at 2.78 and 4.62 um, joined by a Metal1 strap on
+the right edge track. The two VDD rails are left to the level above, as in
+the bit, because a Metal2 strap beside the PREB track had put 1.0 fF of
+coupling on PREB.
+
+Every device stands in the lower half of the cell, between the VDD rail and
+the lower VSS rail.
+
+* The PMOS row holds, from left to right, the precharge device, the keeper
+  and the sense PMOS on one diffusion. The precharge device and the keeper
+  share their ML drain, and the keeper and the sense PMOS their VDD source.
+* The sense NMOS stands over the sense PMOS, above the well's edge and
+  below the lower VSS rail, and one poly line joins the two gates. The
+  inverter's output (MISS) then runs about 1.2 um on Metal2 from drain to
+  drain, where the sense NMOS had stood between the VSS rails before.
+* ML leaves the shared drain on Metal2, turns along the sense row to the
+  sense gates' contact (over the column of the pair's first contacts) and
+  climbs to its Metal3 line over the keeper's gate. A climb on the drain's
+  own column ran beside the PREB track and put 0.32 fF on PREB, and a climb
+  on the sense gates' column ran over the sense NMOS's source strip.
 
 ========  ========  ====================================================
 Port      Layer     Where
 ========  ========  ====================================================
 ML        Metal3    0.20 um wide at y = 3.215 um, from the left edge
-MISS      Metal3    0.20 um wide at y = 4.00 um, to the right edge
+MISS      Metal3    0.20 um wide at y = 1.405 um, to the right edge
 PREB      Metal2    full-height track at x = 0.62 um, joined by abutment
                     into the vertical PREB wire of the block
 VDD, VSS  Metal1    the rails
 ========  ========  ====================================================
 
-The PMOS devices (precharge, keeper, sense) stand in the lower NWell row and
-the sense NMOS between the substrate rails. The two word-line tracks stay
-free of other Metal3 from edge to edge, and the generator draws the
-word-line pieces through the cell when the word tiler asks for them
-(``word_lines=True``). Drawn in the cell alone they would be floating nets,
-which the extraction's renaming refuses.
+The two word-line tracks stay free of other Metal3 from edge to edge, and
+the generator draws the word-line pieces through the cell when the word
+tiler asks for them (``word_lines=True``). Drawn in the cell alone they
+would be floating nets, which the extraction's renaming refuses.
+
+The wire of each net, as the sum of its capacitors in
+``build/pex/tincup_precharge.spice`` (KLayout-PEX, ``make pex``), is:
+
+=======================================  ======  ======  ======
+Cell                                     ML      MISS    PREB
+                                         (fF)    (fF)    (fF)
+=======================================  ======  ======  ======
+before the redraw, precharge 0.3 um,     1.27    0.85    0.87
+keeper 0.15/1.0 um
+redrawn, same sizes                      1.02    0.70    0.89
+redrawn, chosen sizes (precharge         0.96    0.61    0.90
+0.2 um, keeper 0.15/0.5 um)
+=======================================  ======  ======  ======
+
+PREB's wire is mostly its 7.4 um track, which the word pitch sets. We
+also tried that track on Metal4. At the old sizes it took PREB from 0.89 to
+0.81 fF and the ML to PREB coupling from 0.18 to 0.11 fF, about 0.04 fJ per
+bit, and it was not kept, because the floorplan gives vertical wires to
+Metal2.
 
 Footer
 ------

@@ -769,8 +769,8 @@ Sizes
 ==============  ============  ==============
 Role            Size (um)     Fingers
 ==============  ============  ==============
-precharge       0.30/0.13     1
-keeper          0.15/1.00     1
+precharge       0.20/0.13     1
+keeper          0.15/0.50     1
 sense_p         0.15/0.13     1
 sense_n         0.15/0.13     1
 driver_p        0.30/0.13     2 of 0.15
@@ -783,7 +783,8 @@ inverter_n      0.15/0.13     1
 
 The output stage of the driver is 0.3/0.3 um in two fingers each, which
 keeps the block under 8 fJ per bit (see "Search energy"). The keeper length
-was fixed before layout (DR4), and the sense NMOS is of minimum length (see
+and the precharge width were chosen again on the compact precharge cell
+(see "Compact precharge cell"), and the sense NMOS is of minimum length (see
 "Sense").
 
 Study and run
@@ -802,10 +803,10 @@ dropped where one would fall below 0.15 um, and the junction areas scale
 with the finger width. The perimeters and the wire stay as drawn. The
 candidates below are copies made the same way.
 
-Every figure in this section comes from the final run, ``make -C sizing``,
-on the extracted cells at the sizes above. Its printed output is kept in
-``build/sizing/make_sizing_output.txt``, of which the periphery study is the
-last part, and its figures in ``build/sizing/periphery.txt``. The study
+Every figure in this section comes from the run ``make -C sizing JOBS=4``
+on the compact precharge cell and the search-line driver, extracted at the
+sizes above, except where a figure names another run. Its figures are in
+``build/sizing/periphery.txt``. The study
 alone runs with ``python3 sizing/run.py periphery`` on the same cells. The
 run printed both cells as extracted netlists with nothing resized
 (``periphery.extracted.CELL = 1`` and ``periphery.resized.CELL = 0``). The
@@ -876,19 +877,83 @@ I_leak at VDD                   25.2 nA
 I_leak at 0.9 VDD               26.1 nA
 Q_couple                        0.733 fC
 Demand (I_leak + Q/100 ns)      33.4 nA
-I_keeper, 0.15/1.0 um           1611 nA
-Margin (rule: at least 2)       48.2
-I_keeper, L = 0.5 um            3262 nA (margin 97.6)
-I_keeper, L = 2.0 um            801 nA (margin 24.0)
+I_keeper, 0.15/0.5 um (drawn)   3263 nA
+Margin (rule: at least 2)       97.7
+I_keeper, L = 0.75 um           2152 nA (margin 64.4)
+I_keeper, L = 1.0 um            1608 nA (margin 48.1)
 ==============================  ======================
 
 In the same run, word 1 is precharged once and then evaluates for 100 ns
-with only its keeper. Its ML stayed at or above 0.9978 VDD, and MISS peaked
-at 0.0031 VDD. Every length meets the rule with a margin of 24 or more, so
-the rule does not set the length. Of 0.5, 1.0 and 2.0 um, the 1.0 um keeper gives the
-shortest miss in the candidate table (0.834 ns from SL, against 0.867 and
-0.877 ns). The 0.5 um keeper fights the falling ML harder, and the 2.0 um
-keeper puts more gate on MISS and more channel charge on the supply.
+with only its keeper. Its ML stayed at or above 0.9697 VDD, and MISS peaked
+at 0.0026 VDD. Every length meets the rule with a margin of 48 or more, so
+the rule does not set the length. It was chosen on energy and on the
+one-bit miss at ss_cold and ss_hot (see "Compact precharge cell"). With the
+1.0 um keeper of the first cell, the same check gave 48.2 and an ML of at
+least 0.9978 VDD.
+
+Compact precharge cell
+~~~~~~~~~~~~~~~~~~~~~~
+
+The precharge cell was redrawn to buy energy margin before the segments
+are tiled (DR23). The precharge device and the keeper now share their ML
+drain, the sense NMOS stands over the sense PMOS below the lower VSS rail,
+and the cell is 3.08 um wide instead of 4.04 um (doc/layout.rst). Its
+wire came down from 1.27 to 1.02 fF on ML and from 0.85 to 0.70 fF on MISS
+at the first cell's sizes, while PREB kept its 0.9 fF, most of which is
+its 7.4 um track.
+
+The keeper length was chosen again from 0.5, 0.75 and 1.0 um, and the
+precharge device was tried at 0.2 um. All come from the candidate table
+below, whose segment figures are the worse of ss_cold and ss_hot.
+
+================  ==========  ========  ==========  ==========
+Keeper L (um)     Margin      SL to     Precharge   Total
+                  (rule 2)    MISS      (ns)        (fJ per bit)
+                              (ns)
+================  ==========  ========  ==========  ==========
+0.5 (chosen)      97.7        0.838     0.828       7.027
+0.75              64.4        0.805     0.858       7.081
+1.0               48.1        0.804     0.881       7.158
+================  ==========  ========  ==========  ==========
+
+We chose 0.5 um. It saves 0.131 fJ per bit against 1.0 um and 0.054 fJ
+against 0.75 um (differences), and its one-bit miss is 4% longer than
+theirs (a ratio), still within 1% of the first cell's 0.835 ns. The
+0.2 um precharge device saves 0.064 fJ against 0.3 um (the rows "keeper L
+1.0" and "keeper L 1.0, precharge 0.3") and needs 0.828 ns of the 1.0 ns
+precharge phase at ss_hot. A 0.15 um device would save 0.032 fJ more for
+0.863 ns, and we kept the margin.
+
+The table gives each lever of the probe on copies of the extracted decks
+against what the drawn and extracted cell gave. The energy of the first
+cell is the 7.360 fJ of its table (``make -C sizing`` before the redraw).
+
+=====================================  =========  ==========================
+Lever                                  Probe      Drawn cell
+                                       (fJ)       (fJ per bit)
+=====================================  =========  ==========================
+cell wire on ML, MISS and PREB halved  0.43       0.110, with the shared
+and the ML drain shared (0.03)                    drain: 7.250 from
+                                                  ``python3 sizing/run.py
+                                                  periphery`` on the
+                                                  redrawn cell at the first
+                                                  sizes
+keeper 0.15/0.5 instead of 0.15/1.0    0.13       0.131
+precharge 0.2 um instead of 0.3 um     0.07       0.064
+all three                              0.66       0.332 (7.028)
+=====================================  =========  ==========================
+
+The wire lever gave a quarter of the probe's figure. The probe halved
+every capacitor of the cell's wire, but the PREB track is as long as the
+word pitch, and about half of the ML and MISS wire lies in the contacts,
+the via stacks and the Metal1 pads that each device needs. We tried a
+third change, the PREB track on Metal4, which took PREB from 0.89 to
+0.81 fF and the ML to PREB coupling from 0.18 to 0.11 fF in the extraction
+(about 0.04 fJ per bit, not simulated). It was not kept, because the
+floorplan keeps vertical wires on Metal2. The cell's share of the table
+dropped by 0.332 fJ per bit, short of the 0.4 fJ that the precharge cell
+was to buy, and ``tincup:study:energy_margin`` in ``signoff/pending``
+carries the difference to the bit column's redraw.
 
 Sense
 ~~~~~
@@ -919,8 +984,8 @@ tt_hot     0.556      0.463      0.478      0.517      0.558
 
 We chose the 0.13 um NMOS, which puts the trip between 0.426 and 0.529 VDD.
 That departs from the long NMOS of DR6. A 0.5 um NMOS (candidate
-"sense_n L 0.5") slows the miss from SL to 0.872 ns, against 0.834 ns, and
-costs 0.233 fJ per bit at tt (a difference of the candidate totals). The
+"sense_n L 0.5") slows the miss from SL to 0.873 ns, against 0.838 ns, and
+costs 0.240 fJ per bit at tt (a difference of the candidate totals). The
 PMOS stays at the minimum that DR6 sets for the retention row.
 
 One-bit miss
@@ -938,20 +1003,25 @@ Corner     EVAL to   SL to     EVAL to   SL rise   SL down   Precharge
            MISS      MISS      SL        10-90%    (ps)      to 98%
            (ns)      (ns)      (ps)      (ps)                (ns)
 =========  ========  ========  ========  ========  ========  =========
-tt         0.738     0.450     288       313       287       0.420
-ss_hot     1.344     0.835     509       546       482       0.671
-ss_cold    1.293     0.826     467       451       434       0.611
-ff_hot     0.557     0.327     230       268       239       0.318
-ff_cold    0.479     0.281     198       218       200       0.267
-sf_cold    0.938     0.596     343       313       346       0.433
-fs_hot     0.991     0.586     406       481       368       0.589
-tt_hot     0.797     0.480     318       361       316       0.452
+tt         0.723     0.434     288       313       287       0.491
+ss_hot     1.320     0.812     509       546       482       0.829
+ss_cold    1.307     0.840     467       451       434       0.728
+ff_hot     0.541     0.312     230       268       239       0.381
+ff_cold    0.467     0.269     198       218       200       0.303
+sf_cold    0.936     0.593     343       313       346       0.491
+fs_hot     0.966     0.560     406       481       368       0.720
+tt_hot     0.777     0.459     318       361       316       0.542
 =========  ========  ========  ========  ========  ========  =========
 
 search_delay runs from the search-line edge to the sense output and is
 limited to 1.5 ns (``signoff/tincup_array.limits.toml``). SL to MISS is
-0.835 ns at its worst corner (ss_hot), 0.665 ns under the limit (a
-difference). EVAL to MISS, which adds the driver, is 1.344 ns at ss_hot.
+0.840 ns at its worst corner (ss_cold), 0.660 ns under the limit (a
+difference). EVAL to MISS, which adds the driver, is 1.320 ns at ss_hot.
+Against the first precharge cell (0.826 ns at ss_cold, 0.835 ns at ss_hot)
+the worst SL to MISS is 0.6% longer (a ratio). The precharge from 0 V takes
+up to 24% longer (0.829 against 0.671 ns at ss_hot), because the precharge
+device went from 0.3 to 0.2 um. It stays within the 1.0 ns phase with
+0.171 ns to spare (a difference).
 The wire of the block between the driver and the far word is modelled only
 by its capacitance, since the extraction holds no resistance.
 
@@ -968,8 +1038,8 @@ printed "EVAL must fall 482 ps before PREB (ss_hot); the benches use
 The datasheet must quote 0.8 ns, the gap with which every figure in this
 section was simulated. It leaves 318 ps beyond the fall at ss_hot (a
 difference). No shorter gap was run apart from one energy check. With EVAL
-falling 0.1 ns before PREB, the ML term at tt reads 4.269 fJ per bit
-against 3.646 fJ, because the line is still high when the precharge starts
+falling 0.1 ns before PREB, the ML term at tt reads 3.876 fJ per bit
+against 3.401 fJ, because the line is still high when the precharge starts
 and the missing stacks conduct into it.
 
 The fall starts when the NAND output rises through one 0.15 um PMOS, which
@@ -992,27 +1062,29 @@ table (worse of ss_cold and ss_hot) shows what each part does.
 Fourfold keeper
 ~~~~~~~~~~~~~~~
 
-The copy has the keeper four times as wide (0.6/1.0 um) and is otherwise
+The copy has the keeper four times as wide (0.6/0.5 um) and is otherwise
 the chosen segment. It is a copy of the extracted precharge cell with the
 keeper resized, so its ML drain junction grows with the width.
 
-=========  ========  ========  ========  =============
-Corner     Clean     Fourfold  Change    Fourfold,
-           SL to     SL to     (%)       EVAL to MISS
-           MISS      MISS                (ns)
-           (ns)      (ns)
-=========  ========  ========  ========  =============
-ss_cold    0.826     1.474     +78.4     1.941
-sf_cold    0.596     1.031     +73.1     1.374
-=========  ========  ========  ========  =============
+=========  ========  ===================================
+Corner     Clean     Fourfold
+           SL to     SL to MISS
+           MISS
+           (ns)
+=========  ========  ===================================
+ss_cold    0.840     no miss while EVAL was high (2.0 ns)
+sf_cold    0.593     no miss while EVAL was high (2.0 ns)
+=========  ========  ===================================
 
-The miss came while EVAL was high at both corners. A miss that does not
-come in that window is printed as such and reads as the window length,
-which fails search_delay. At ss_cold the copy stays 0.026 ns under the
-1.5 ns of search_delay (a difference). The study aims the fault at
-search_delay only when the copy's miss is at least 10% over that limit.
-The run therefore printed "aimed at datasheet_delay at ss_cold", the corner
-where the fault slows the miss most.
+A miss that does not come in the evaluate window is printed as such and
+reads as the window length, which fails search_delay. The study aims the
+fault at search_delay when the copy's miss is at least 10% over that
+limit, so the run printed "aimed at search_delay at ss_cold". With the
+first cell's 0.15/1.0 um keeper the fourfold copy (0.6/1.0 um) still missed
+at 1.474 ns at ss_cold, 0.026 ns under the limit, and the fault was aimed
+at the datasheet's own delay row. The 0.5 um keeper carries twice the
+current of the 1.0 um one, so four of them hold a missing ML against the
+compare stack.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -1091,15 +1163,15 @@ standby level over VDD, so the sources at 0 V count nothing.
 Stored   Retention   Tied        Periphery    VGND        Ratio
          (nA)        (nA)        tied (nA)    (mV)        (%)
 =======  ==========  ==========  ===========  ==========  ========
-0        9.09        24.80       5.10         148.7       36.6
-1        9.09        24.80       5.10         148.7       36.6
-X        9.05        22.57       2.88         148.5       40.1
+0        9.07        24.78       5.09         148.7       36.6
+1        9.07        24.78       5.09         148.7       36.6
+X        9.03        22.55       2.86         148.5       40.1
 =======  ==========  ==========  ===========  ==========  ========
 
 The retention_leakage row will judge the worst figure, 40.1%, against its
 50% limit. It is above the 35% of retention_leakage_stretch
-(``signoff/tincup_array.limits.toml``). The periphery supply draws 0.60 to
-0.63 nA in retention. With VGND tied it draws 2.88 to 5.10 nA, because it
+(``signoff/tincup_array.limits.toml``). The periphery supply draws 0.58 to
+0.61 nA in retention. With VGND tied it draws 2.86 to 5.09 nA, because it
 also feeds the leakage of ML into the stacks.
 
 Search energy
@@ -1137,27 +1209,27 @@ precharge cell's wire on them.
 ==================  ==========  ========  ===================================
 Term (fJ per bit)   Sim         Hand      Hand C
 ==================  ==========  ========  ===================================
-ML                  3.646       3.078     12.82 fF per word
+ML                  3.401       2.985     12.44 fF per word
 SL wire and gates   1.761       1.731     19.23 fF per line
 SL driver           0.584       0.426     4.73 fF per column (SL side)
-Sense and keeper    0.823       0.837     3.49 fF on MISS per word
-PREB                0.377       0.311     1.30 fF per word
+Sense and keeper    0.766       0.617     2.57 fF on MISS per word
+PREB                0.346       0.284     1.18 fF per word
 EVAL                0.169       0.161     1.79 fF per column
 Cells, bit lines    0.001
-**Total**           **7.360**
+**Total**           **7.028**
 ==================  ==========  ========  ===================================
 
 Key 111111, with no two coupled lines rising together, was the worse of
-111111 and 101010 (7.360 against 7.357 fJ). The study fails unless the ML
+111111 and 101010 (7.028 against 7.027 fJ). The study fails unless the ML
 term and the lines with their drivers (matching run) agree with the hand
 figure within 20%, and unless the ML term of the first cycle, which starts
-precharged, fails that check. The ratios were 1.184 and 1.073 for key
-111111 (1.187 and 1.066 for 101010), and the first cycle's ML ratio was
--0.037. The ML term reads high for the reason given under the extracted
+precharged, fails that check. The ratios were 1.139 and 1.073 for key
+111111 (1.142 and 1.066 for 101010), and the first cycle's ML ratio was
+-0.034. The ML term reads high for the reason given under the extracted
 column (ML and the raised line move against each other), and more so here
 because the precharge window also holds what the keeper and the sense draw
-while ML rises. The periphery cells' own wire makes up 1.051 fJ per bit of
-the hand figure.
+while ML rises. The periphery cells' own wire makes up 0.925 fJ per bit of
+the hand figure (1.051 fJ with the first precharge cell).
 
 Block wiring is not in the bench. Its allowance is taken at the tile's
 line capacitance per um (0.1326 fF/um), with each net switching once per
@@ -1173,12 +1245,20 @@ MISS wire and match-gate input                   in bench      (1 fF on MISS)
 **Allowance**                                                  **0.622**
 ===============================================  ============  ==============
 
-With the allowance the block comes to 7.982 fJ per bit. The run printed
-"worst key 111111: 7.360 fJ per bit, 7.982 with 0.622 of block wiring,
-limit 8". The margin to the 8 fJ of search_energy is 0.02 fJ (a
-difference), which is thin. The allowance is an estimate at the tile's
-capacitance per um rather than an extraction of the block, and the margin
-is small beside it.
+With the allowance the block comes to 7.650 fJ per bit. The run printed
+"worst key 111111: 7.028 fJ per bit, 7.650 with 0.622 of block wiring,
+limit 8". The margin to the 8 fJ of search_energy is 0.35 fJ (a
+difference), against 0.02 fJ with the first precharge cell (7.982 fJ). The
+allowance is an estimate at the tile's capacitance per um rather than an
+extraction of the block. MATCH is taken from a plain NOR of the two MISS
+outputs, which rises and falls in every cycle for a missing word.
+
+Note that the PREB and EVAL trunks of the allowance are the cells' own
+tracks abutted (7.4 um of PREB per precharge cell, 4.24 um of EVAL per
+driver), whose capacitance the bench already holds in the extracted cells.
+The allowance therefore counts them twice, 0.169 fJ per bit of its
+0.622 fJ. We keep the allowance as it stands until the block's extraction
+replaces it, so the estimate errs high.
 
 Should the extracted block miss 8 fJ, these levers remain. The first three
 are differences of the block column of the candidate table.
@@ -1187,11 +1267,8 @@ are differences of the block column of the candidate table.
   the NAND stacks must be redrawn and extracted.
 * A one-finger output NMOS ("driver 0.3/0.15") saves 0.071 fJ, but the
   line's fall grows to 731 ps of the 0.8 ns gap.
-* A 0.15 um precharge device saves 0.100 fJ but needs 0.950 ns of the
-  1.0 ns precharge phase. A 0.5 um keeper saves 0.128 fJ but changes the
-  length that DR4 fixed.
-* The periphery cells' own wire (1.051 fJ per bit in the hand figure) can
-  be shortened in the layout.
+* A 0.15 um precharge device saves 0.032 fJ over the chosen 0.2 um one
+  and needs 0.863 ns of the 1.0 ns precharge phase.
 * The levers of "Closing the aims" (a second segment that evaluates only
   where segment 0 matched, or a match line that swings below VDD) act on
   the ML and sense terms. Neither was simulated with the periphery.
@@ -1205,31 +1282,35 @@ are the worse of ss_cold and ss_hot for key 1, and the energy terms are
 those of the missing run at tt for key 111111 (fJ per bit). "block" adds
 the 0.622 fJ allowance. The table is as the run printed it.
 
-================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
-Candidate         SL to   EVAL    Rise   Down   Pre-    ML     Sense  Driver  Total  Block
-                  MISS    to      (ps)   (ps)   charge
-                  (ns)    MISS                  (ns)
-                          (ns)
-================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
-chosen            0.834   1.316   534    472    0.670   3.646  0.823  0.584   7.359  7.981
-precharge 0.15    0.824   1.307   534    472    0.950   3.616  0.821  0.584   7.259  7.881
-keeper L 0.5      0.867   1.322   534    472    0.634   3.489  0.851  0.584   7.231  7.853
-keeper L 2.0      0.877   1.359   534    472    0.724   3.944  0.885  0.584   7.720  8.342
-sense_n L 0.5     0.872   1.355   534    472    0.758   3.785  0.916  0.584   7.592  8.214
-nand_p 0.3        0.833   1.343   537    427    0.670   3.646  0.822  0.622   7.442  8.064
-driver_n 0.2      0.832   1.301   529    744    0.670   3.628  0.823  0.549   7.306  7.928
-driver_n 0.6      0.837   1.357   548    438    0.670   3.652  0.823  0.683   7.465  8.087
-driver 0.6/0.3    0.792   1.205   388    499    0.670   3.645  0.821  0.668   7.440  8.063
-driver 0.3/0.15   0.832   1.294   527    731    0.670   3.628  0.823  0.531   7.288  7.910
-EVAL at output    0.834   1.299   534    451    0.670   3.646  0.824  0.535   7.306  7.929
-================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+Candidate                    SL to   EVAL    Rise   Down   Pre-    ML     Sense  Driver  Total  Block
+                             MISS    to      (ps)   (ps)   charge
+                             (ns)    MISS                  (ns)
+                                     (ns)
+===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
+chosen                       0.838   1.292   534    472    0.828   3.401  0.766  0.584   7.027  7.649
+precharge 0.15               0.837   1.290   534    472    0.863   3.391  0.767  0.584   6.995  7.617
+keeper L 0.75                0.805   1.283   535    472    0.858   3.480  0.741  0.584   7.081  7.704
+keeper L 1.0                 0.804   1.287   535    472    0.881   3.557  0.741  0.584   7.158  7.780
+keeper L 2.0                 0.846   1.328   534    472    0.950   3.854  0.805  0.584   7.519  8.141
+keeper L 1.0, precharge 0.3  0.810   1.292   535    472    0.649   3.575  0.742  0.584   7.222  7.845
+sense_n L 0.5                0.873   1.336   534    472    0.907   3.544  0.863  0.584   7.267  7.889
+nand_p 0.3                   0.838   1.319   537    427    0.828   3.402  0.766  0.622   7.110  7.732
+driver_n 0.2                 0.837   1.277   529    744    0.828   3.384  0.765  0.548   6.973  7.595
+driver_n 0.6                 0.842   1.334   548    438    0.828   3.408  0.766  0.683   7.133  7.755
+driver 0.6/0.3               0.803   1.214   388    499    0.828   3.400  0.758  0.667   7.101  7.724
+driver 0.3/0.15              0.836   1.270   527    731    0.828   3.383  0.765  0.531   6.955  7.577
+EVAL at output               0.838   1.275   534    451    0.828   3.402  0.767  0.535   6.974  7.596
+===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
 
 The "chosen" row is the drawn cells at the sizes above. It is the study's
 candidate "driver 0.3/0.3", the output stage 0.3/0.3 um in two fingers
 each, which the study leaves out of the list because it equals SIZES. Its
 total leaves out the cells and bit lines, so it reads 0.001 fJ below the
-energy table (7.359 against 7.360). Its SL figure is key 1 only, against
-the worse of both keys in the one-bit-miss table (0.834 against 0.835 ns).
+energy table (7.027 against 7.028). Its SL figure is key 1 only, against
+the worse of both keys in the one-bit-miss table (0.838 against 0.840 ns).
+The row "keeper L 1.0, precharge 0.3" is the compact cell at the first
+cell's sizes.
 In the copies, the output NMOS keeps one finger at 0.15 and 0.2 um, and
 two fingers share 0.6 um.
 
@@ -1289,7 +1370,7 @@ footer_retain      0.30/0.13     1
 
 These are the preliminary sizes of SIZES, and we keep them.
 
-* The footer penalty is 4.6% at its worst corner (sf_cold), under the 10%
+* The footer penalty is 5.3% at its worst corner (sf_cold), under the 10%
   we aimed at and far under the 25% of footer_penalty, so the main switch
   need not grow.
 * Retention leakage at tt_hot is 39.8% (all X). It meets the 50% of
@@ -1304,10 +1385,10 @@ Study and run
 The study is part of ``make -C sizing`` and runs alone with
 ``make -C sizing footer`` or ``python3 sizing/run.py footer``. It writes
 ``build/sizing/footer.txt`` only when none of its checks fails. Every
-figure in this section comes from one run,
-``taskset -c 6,7 make -C sizing footer``, which took 2 min 39 s on two
-cores. Its printed output is kept in
-``build/sizing/footer_output.txt``. Where the text gives a difference or a
+figure in this section comes from one run, ``make -C sizing JOBS=4`` on
+the compact precharge cell (0.2 um precharge device, 0.15/0.5 um keeper).
+The redraw moved only the bounce, the penalty and the leakage currents,
+by at most 0.7 points of penalty (a difference). Where the text gives a difference or a
 ratio of printed figures, it says so.
 
 The corners are those of ``signoff/tincup_cells.limits.toml``, and the study
@@ -1367,14 +1448,14 @@ lines switch, with all six bits missing.
 Corner     Active       Retention    Cut-off      Bounce
            (uV)         (mV)         (mV)         (mV)
 =========  ===========  ===========  ===========  ===========
-tt         0.1          122.6        435.7        71.0
-ss_hot     0.6          144.1        579.3        58.8
-ss_cold    0.0          205.0        603.8        50.9
-ff_hot     38.5         186.7        1128.0       98.1
-ff_cold    0.1          155.1        791.6        88.4
-sf_cold    0.0          196.3        881.9        55.6
-fs_hot     12.0         121.6        262.7        72.0
-tt_hot     5.4          151.2        616.7        77.4
+tt         0.1          122.6        435.7        70.4
+ss_hot     0.6          144.1        579.3        58.4
+ss_cold    0.0          205.0        603.8        50.5
+ff_hot     38.5         186.7        1128.0       97.6
+ff_cold    0.1          155.1        791.6        87.9
+sf_cold    0.0          196.3        881.9        55.1
+fs_hot     12.0         121.6        262.7        71.3
+tt_hot     5.4          151.2        616.7        76.6
 =========  ===========  ===========  ===========  ===========
 
 Retention VGND is highest at ss_cold and lowest at fs_hot. In cut-off at
@@ -1392,9 +1473,9 @@ cells, the bit lines, ACT and RET) over VDD, at tt_hot.
 Stored   Retention   Strapped    VGND        Ratio
          (nA)        (nA)        (mV)        (%)
 =======  ==========  ==========  ==========  ========
-0        9.00        24.75       151.2       36.4
-1        9.00        24.75       151.2       36.4
-X        8.97        22.52       151.1       39.8
+0        8.98        24.73       151.2       36.3
+1        8.98        24.73       151.2       36.3
+X        8.95        22.50       151.1       39.8
 =======  ==========  ==========  ==========  ========
 
 The figures agree with the sketch footer of the periphery study (40.1% for
@@ -1407,14 +1488,14 @@ Footer penalty
 Corner      Ungated     Gated       Penalty
             (ns)        (ns)        (%)
 ==========  ==========  ==========  ==========
-tt          0.374       0.388       3.9
-ss_hot      0.669       0.697       4.1
-ss_cold     0.663       0.693       4.5
-ff_hot      0.292       0.304       4.0
-ff_cold     0.244       0.253       3.8
-sf_cold     0.496       0.519       4.6
-fs_hot      0.481       0.501       4.2
-tt_hot      0.404       0.420       3.9
+tt          0.357       0.373       4.2
+ss_hot      0.644       0.673       4.5
+ss_cold     0.674       0.710       5.3
+ff_hot      0.276       0.289       4.4
+ff_cold     0.231       0.241       4.2
+sf_cold     0.493       0.519       5.3
+fs_hot      0.455       0.475       4.5
+tt_hot      0.383       0.399       4.3
 ==========  ==========  ==========  ==========
 
 Retention SNM
@@ -1501,12 +1582,12 @@ is the extracted footer.
 Candidate        Main        Diode       Retain      Leakage   SNM       Penalty    at
                  (um)        (um)        (um)        (%)       (mV)      (%)
 ===============  ==========  ==========  ==========  ========  ========  =========  ========
-chosen           2.0/0.13    0.3/0.13    0.3/0.13    39.8      400.0     4.6        sf_cold
-main 1.0         1.0/0.13    0.3/0.13    0.3/0.13    39.3      398.0     9.3        sf_cold
-main 0.5         0.5/0.13    0.3/0.13    0.3/0.13    39.0      397.1     18.5       ss_cold
-main L 0.2       2.0/0.20    0.3/0.13    0.3/0.13    43.7      419.8     5.3        fs_hot
-diode 0.15       2.0/0.13    0.15/0.13   0.3/0.13    39.9      396.7     4.6        sf_cold
-diode L 0.5      2.0/0.13    0.3/0.50    0.3/0.13    58.9      435.2     4.6        sf_cold
+chosen           2.0/0.13    0.3/0.13    0.3/0.13    39.8      400.0     5.3        sf_cold
+main 1.0         1.0/0.13    0.3/0.13    0.3/0.13    39.2      398.0     10.8       ss_cold
+main 0.5         0.5/0.13    0.3/0.13    0.3/0.13    39.0      397.1     22.1       ss_cold
+main L 0.2       2.0/0.20    0.3/0.13    0.3/0.13    43.7      419.8     5.8        ff_hot
+diode 0.15       2.0/0.13    0.15/0.13   0.3/0.13    39.9      396.7     5.3        sf_cold
+diode L 0.5      2.0/0.13    0.3/0.50    0.3/0.13    58.9      435.2     5.3        sf_cold
 ===============  ==========  ==========  ==========  ========  ========  =========  ========
 
 The footer moves the leakage ratio little. Quartering the main switch

@@ -22,7 +22,7 @@ KEEPER_KEYS = ["111111", "000000"]
 HOLD_LEVEL = 0.9  # of VDD
 KEEPER_MARGIN = 2.0
 LONGEST_EVALUATE_NS = 100.0
-KEEPER_LENGTHS = [0.5, 1.0, 2.0]
+KEEPER_LENGTHS = [0.5, 0.75, 1.0]
 
 # SENSE, PRECHARGE, DRIVER AND CANDIDATES
 SENSE_LENGTHS = [0.13, 0.5, 1.0, 2.0]
@@ -32,8 +32,12 @@ CANDIDATE_CORNERS = ["ss_cold", "ss_hot"]
 EVAL_AT_OUTPUT = "eval_at_output"  # not a role: the drawn NAND stacks with EVAL moved next to the output
 CANDIDATES = {
     "precharge 0.15": {"precharge": (150, 130)},
+    "precharge 0.2": {"precharge": (200, 130)},
     "keeper L 0.5": {"keeper": (150, 500)},
+    "keeper L 0.75": {"keeper": (150, 750)},
+    "keeper L 1.0": {"keeper": (150, 1000)},
     "keeper L 2.0": {"keeper": (150, 2000)},
+    "keeper L 1.0, precharge 0.3": {"keeper": (150, 1000), "precharge": (300, 130)},
     "sense_n L 0.5": {"sense_n": (150, 500)},
     "nand_p 0.3": {"nand_p": (300, 130)},
     "driver_n 0.2": {"driver_n": (200, 130)},

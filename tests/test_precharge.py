@@ -181,3 +181,21 @@ def test_every_width_of_the_range_splits_within_both_limits():
 def test_an_off_grid_width_over_the_limit_fails():
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         precharge.split(1993, 880)
+
+
+# COMPACT ROW
+def test_every_device_stands_below_the_lower_substrate_rail(cell):
+    layout, top, width = cell
+    activ = region(layout, top, "Activ")
+    ties = [db.Box(0, y - 150, width, y + 150) for y in (0, bit.height(), *ROWS["substrate"])]
+    devices = activ - db.Region(ties)
+    assert not devices.is_empty()
+    assert devices.bbox().top < ROWS["substrate"][0] - 150
+
+
+def test_precharge_and_keeper_share_one_match_line_drain(cell):
+    layout, top, width = cell
+    pmos_row = region(layout, top, "Activ") & db.Region(db.Box(0, 300, width, ROWS["well"]))
+    assert pmos_row.count() == 1  # precharge, keeper and sense PMOS on one diffusion
+    contacts = region(layout, top, "Cont") & pmos_row
+    assert contacts.count() == 4  # VDD, the shared ML drain, the shared VDD source and MISS

@@ -34,8 +34,8 @@ SIZES = {
     "compare": (150, 130),
 
     # match-line periphery
-    "precharge": (300, 130),
-    "keeper": (150, 1000),
+    "precharge": (200, 130),
+    "keeper": (150, 500),
     "sense_p": (150, 130),
     "sense_n": (150, 130),
 

@@ -11,7 +11,7 @@ C {iopin.sym} -300 -110 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPRECHARGE
 l=0.13u
-w=0.3u
+w=0.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=l7 sig_type=std_logic lab=ML}
 C {lab_pin.sym} -40 -100 0 0 {name=l8 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 40 -100 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MKEEPER
-l=1u
+l=0.5u
 w=0.15u
 ng=1
 m=1

@@ -35,8 +35,11 @@ def rows(sizes=SIZES):
 
 def limits(sizes=SIZES):
     """Widest finger that the stack row (diode and stacked switch) and the main row leave room for."""
-    low, high = rows(sizes)["stack"]
-    return {"stack": high - low, "main": precharge.limits(sizes)["nmos"]}
+    plan = rows(sizes)
+    low, high = plan["stack"]
+    upper = plan["substrate"][1]
+    main = upper - precharge.TIE_PSD - precharge.PSD_GATE_SPACE - precharge.nmos_bottom(sizes)
+    return {"stack": high - low, "main": main}
 
 
 def finger_limit(width, limit):

@@ -28,16 +28,16 @@ POLY_PAD = tech.CONT + 2 * tech.CONT_POLY_ENCLOSURE
 SIDE_CONTACT = 240
 
 # COLUMNS AND ROWS (nm)
-# The VSS strap takes the edge track, 0.105 um clear of the edge like the bit's own tracks, and PREB
+# The VSS strap takes an edge track, 0.105 um clear of the edge like the bit's own tracks, and PREB
 # keeps its distance from the ML track.
 STRAP_TRACK = 210
 PREB_TRACK = STRAP_TRACK + 410
-MISS_LINE = 4000  # Metal3, 0.585 um above the match line and 0.81 um below the upper word line
-GATE_CLEAR = 285  # from a diffusion's top to the poly contact row, which also takes PREB's via pad
-SECOND_ROW = 370  # least step from the first poly contact row to the second
+MISS_LINE = 1405  # Metal3, between the well's edge and the lower word line
+GATE_CLEAR = 285  # from a diffusion's top to the first poly contact row, which also takes PREB's via pad
+SENSE_ROW = 390  # from the first poly contact row to the sense gate's, both via pads clear
+NMOS_CLEAR = 270  # from the sense gate's contact row to the sense NMOS's diffusion, via pad clear of its contacts
 DRAIN_PAD = 155  # half height of the Metal1 under a drain's via
-
-
+WORD_LINE_CLEAR = 355  # Metal3 kept this far from a word line's centre
 def rows(sizes=SIZES):
     """Heights that the floorplan fixes, from the bit's parts."""
     half = store.geometry(sizes)
@@ -58,23 +58,32 @@ def pmos_bottom(finger):
     return RAIL + PSD_NTAP_SPACE + PSD_BEYOND_GATE - (pad - finger) // 2
 
 
-def ceiling(sizes=SIZES):
-    """Highest second poly contact row, whose via pad keeps the Metal1 space to the substrate rail."""
-    return rows(sizes)["substrate"][0] - RAIL - tech.METAL1_SPACE - 105
-
-
 def nmos_bottom(sizes=SIZES):
-    """Lower diffusion edge of the sense NMOS, clear of its gate bar and of the lower substrate tie."""
+    """Lower diffusion edge of an NMOS between the substrate rails, clear of its gate bar and of the lower tie."""
     lower = rows(sizes)["substrate"][0]
     bar = lower + RAIL + POLY_ACTIV_SPACE + tech.POLY_WIDTH + POLY_ACTIV_SPACE
     return max(lower + TIE_PSD + PSD_GATE_SPACE, bar)
 
 
+def stack(pmos_pad, nmos_pad):
+    """Rows of the sense inverter's stack over a PMOS row of the given diffusion height."""
+    bottom = pmos_bottom(300)
+    first = bottom + pmos_pad + GATE_CLEAR
+    sense = first + SENSE_ROW
+    nmos = sense + NMOS_CLEAR
+    return {"strip": bottom + pmos_pad // 2, "first": first, "sense": sense, "nmos": nmos,
+            "nmos_strip": nmos + nmos_pad // 2, "nmos_top": nmos + nmos_pad}
+
+
 def limits(sizes=SIZES):
-    """Widest finger of each device kind that the rows leave room for."""
-    upper = rows(sizes)["substrate"][1]
-    return {"pmos": ceiling(sizes) - SECOND_ROW - GATE_CLEAR - pmos_bottom(300),
-            "nmos": upper - TIE_PSD - PSD_GATE_SPACE - nmos_bottom(sizes)}
+    """Widest finger of each device kind that the rows leave room for.
+
+    The sense NMOS stands over the PMOS row, below the lower substrate rail, so the two kinds share the
+    height. Each gets the same part of it, and its channel keeps pSD.j to the rail's tie.
+    """
+    lower = rows(sizes)["substrate"][0]
+    room = lower - TIE_PSD - PSD_GATE_SPACE - stack(0, 0)["nmos"]
+    return {"pmos": room // 2 // tech.GRID * tech.GRID, "nmos": room // 2 // tech.GRID * tech.GRID}
 
 
 def allowed(finger):
@@ -148,19 +157,18 @@ def place(canvas, kind, size, left, bottom, nets, limit, draw=True):
 
 
 def pmos_row(canvas, sizes, limit, left, draw=True):
-    """Precharge, keeper and sense PMOS from left to right.
+    """Precharge, keeper and sense PMOS from left to right, on one diffusion row.
 
-    Precharge and keeper face each other with their ML drains. Neighbours share a contact where it is
-    on one net and both diffusions have the same height there.
+    Precharge and keeper face each other with their ML drains, and keeper and sense PMOS with their VDD
+    sources. Neighbours share that contact where both diffusions have the same height there.
     """
     banks = {}
+    bottom = pmos_bottom(300)
     for role, nets in (("precharge", ("VDD", "ML")), ("keeper", ("ML", "VDD")), ("sense_p", ("VDD", "MISS"))):
         fingers = [finger for _, finger in split(sizes[role][0], limit)]
-        bottom = pmos_bottom(max(fingers))
         if banks:
             previous = list(banks.values())[-1]
-            shared = (previous.columns[-1][1] == nets[0] and previous.pad[1] == max(fingers[0], 300)
-                      and previous.bottom == bottom)
+            shared = previous.columns[-1][1] == nets[0] and previous.pad[1] == max(fingers[0], 300)
             left = previous.columns[-1][0] - 150 if shared else previous.right + ACTIV_SPACE
         banks[role] = place(canvas, "pmos", sizes[role], left, bottom, nets, limit, draw)
     return banks
@@ -192,73 +200,75 @@ def build(layout, sizes=SIZES, name=NAME, word_lines=False):
     room = limits(sizes)
 
     # PMOS ROW
-    # The row starts where the ML via stack and drain bar clear the PREB track, and where NWell that rises above
-    # the bit's well rows keeps NW.d to a neighbour's NMOS.
+    # The row starts where the shared ML drain's via stack clears the PREB track, and where NWell that rises
+    # above the bit's well rows keeps NW.d to a neighbour's NMOS.
     trial = pmos_row(canvas, sizes, room["pmos"], 0, draw=False)
     left = max(PSD_SPACE // 2 + PSD_SIDE,
                PREB_TRACK + 100 + METAL2_SPACE + VIA2_PAD - trial["keeper"].nets("ML")[0],
                PREB_TRACK + 100 + METAL2_SPACE + 100 - min(trial["precharge"].nets("ML")))
-    if trial["precharge"].top + tech.NWELL_ENCLOSURE > plan["well"]:
+    if max(bank.top for bank in trial.values()) + tech.NWELL_ENCLOSURE > plan["well"]:
         left = max(left, 2 * tech.NWELL_ENCLOSURE)
     banks = pmos_row(canvas, sizes, room["pmos"], left)
     precharge, keeper, sense_p = banks["precharge"], banks["keeper"], banks["sense_p"]
     pmos = list(banks.values())
+    nmos_fingers = [finger for _, finger in split(sizes["sense_n"][0], room["nmos"])]
+    level = stack(max(bank.top - bank.bottom for bank in pmos), max(max(nmos_fingers), 300))
+    strip, first_row, sense_row = level["strip"], level["first"], level["sense"]
 
     # PMOS GATES
-    # A contact's poly strip is as wide as its pad, which leaves no notch under the pad.
-    strip = max(bank.bottom for bank in pmos) + 150
-    first_row = max(max(bank.top for bank in pmos), strip + DRAIN_PAD) + GATE_CLEAR
-    second_row = max(first_row + SECOND_ROW, tech.snap((first_row + ceiling(sizes)) / 2))  # away from MISS
-    for bank, gate, row in ((precharge, precharge.gates[0], first_row), (keeper, keeper.gates[-1], first_row),
-                            (sense_p, sense_p.gates[0], second_row)):
+    # Precharge and keeper take their contacts on the first row. The sense PMOS's gate runs up into the
+    # sense NMOS's, and the pair takes ML on the next row, beside its first gate.
+    for bank, gate in ((precharge, precharge.gates[0]), (keeper, keeper.gates[-1])):
         if len(bank.gates) > 1:
             gate_bar(canvas, bank, bank.top + POLY_ACTIV_SPACE, bank.top + POLY_ACTIV_SPACE + tech.POLY_WIDTH)
-        canvas.vertical("GatPoly", gate, bank.top + POLY_ACTIV_SPACE, row, POLY_PAD)
-        canvas.poly_contact(gate, row)
+        canvas.vertical("GatPoly", gate, bank.top + POLY_ACTIV_SPACE, first_row, POLY_PAD)
+        canvas.poly_contact(gate, first_row)
+    if len(sense_p.gates) > 1:
+        gate_bar(canvas, sense_p, sense_p.top + POLY_ACTIV_SPACE, sense_p.top + POLY_ACTIV_SPACE + tech.POLY_WIDTH)
 
     # PMOS SUPPLY AND DRAINS
     for bank in pmos:
         for x in bank.nets("VDD"):
             canvas.box("Metal1", x - 80, 0, x + 80, strip)
     match_track = keeper.nets("ML")[0]
-    drains(canvas, precharge.nets("ML") + keeper.nets("ML"), strip)
+    drains(canvas, sorted(set(precharge.nets("ML") + keeper.nets("ML"))), strip)
 
     # SENSE NMOS
-    # Its last drain lines up under the sense PMOS's where there is room. Its gate contact stays far
-    # enough from the ML track for the Metal1 minimum area, and its drains clear the ML via stack.
-    bottom = nmos_bottom(sizes)
-    miss_track = sense_p.nets("MISS")[-1]
-    trial = place(canvas, "nmos", sizes["sense_n"], 0, bottom, ("VSS", "MISS"), room["nmos"], draw=False)
-    left = max(match_track + 290 + SIDE_CONTACT,
-               match_track + VIA2_PAD + METAL2_SPACE + 100 - trial.nets("MISS")[0],
-               miss_track - trial.nets("MISS")[-1])
-    sense_n = place(canvas, "nmos", sizes["sense_n"], left, bottom, ("VSS", "MISS"), room["nmos"])
-    miss_track = max(miss_track, sense_n.nets("MISS")[-1])
-
-    contact = sense_n.left - SIDE_CONTACT
-    canvas.poly_contact(contact, match)
-    bar = bottom - POLY_ACTIV_SPACE
-    gate_bar(canvas, sense_n, bar - tech.POLY_WIDTH, bar)
-    canvas.box("GatPoly", contact, bar - tech.POLY_WIDTH, sense_n.gates[0], bar)
+    # It stands over the sense PMOS with its first gate on the same column, so one poly line joins the
+    # two gates. Its sources reach the lower substrate rail straight up.
+    gate = sense_p.gates[0]
+    trial = place(canvas, "nmos", sizes["sense_n"], 0, level["nmos"], ("VSS", "MISS"), room["nmos"], draw=False)
+    sense_n = place(canvas, "nmos", sizes["sense_n"], gate - trial.gates[0], level["nmos"], ("VSS", "MISS"),
+                    room["nmos"])
+    gate_bar(canvas, sense_n, sense_n.top + POLY_ACTIV_SPACE, sense_n.top + POLY_ACTIV_SPACE + tech.POLY_WIDTH)
+    canvas.vertical("GatPoly", gate, sense_p.top, sense_n.bottom)
     for x in sense_n.nets("VSS"):
-        canvas.box("Metal1", x - 80, bottom + 150, x + 80, upper)
-    drains(canvas, sense_n.nets("MISS"), bottom + 150, miss_track)
+        canvas.box("Metal1", x - 80, level["nmos_strip"], x + 80, lower)
+    miss_track = max(sense_p.nets("MISS") + sense_n.nets("MISS"))
 
     # MATCH LINE
-    # ML drops from Metal3 to the drains on one Metal2 track, which also takes both sense gates.
-    canvas.vertical("Metal2", match_track, strip, match)
-    canvas.via2(match_track, match)
-    canvas.via1(match_track, match)
-    canvas.box("Metal1", match_track, match - 80, contact, match + 80)
-    canvas.via1(match_track, second_row)
-    canvas.box("Metal1", match_track, second_row - 80, sense_p.gates[0], second_row + 80)
-    match_line = canvas.box("Metal3", 0, match - 100, match_track + 145, match + 100)
+    # ML leaves the shared drain on Metal2 and turns along the sense row to the sense gates' contact. It
+    # climbs to its Metal3 line over the keeper's gate, where no metal lies below it above the sense row,
+    # so it runs beside the PREB track and over the sense NMOS's source only as far as it must. The
+    # gates' contact sits over the column of the sense pair's first contacts, where neither device has
+    # metal between the rows.
+    column = sense_p.columns[0][0]
+    climb = keeper.gates[-1]
+    canvas.poly_contact(column, sense_row, pad_right=gate + tech.POLY_WIDTH // 2)
+    canvas.via1(column, sense_row)
+    canvas.box("Metal1", column - 235, sense_row - 105, column + 215, sense_row + 105)  # Metal1 minimum area
+    canvas.vertical("Metal2", match_track, strip, sense_row + 100)
+    canvas.box("Metal2", match_track - 100, sense_row - 100, column + 100, sense_row + 100)
+    canvas.vertical("Metal2", climb, sense_row, match)
+    canvas.via2(climb, match)
+    match_line = canvas.box("Metal3", 0, match - 100, climb + 145, match + 100)
 
     # MISS
     drains(canvas, sense_p.nets("MISS"), strip, miss_track)
-    canvas.vertical("Metal2", miss_track, strip, MISS_LINE)
-    canvas.via1(miss_track, first_row)
-    canvas.box("Metal1", keeper.gates[-1], first_row - 80, miss_track, first_row + 80)
+    drains(canvas, sense_n.nets("MISS"), level["nmos_strip"], miss_track)
+    canvas.vertical("Metal2", miss_track, strip, level["nmos_strip"])
+    canvas.box("Metal1", keeper.gates[-1], first_row - 80, miss_track + 80, first_row + 80)
+    canvas.box("Metal1", miss_track - 80, strip, miss_track + 80, first_row + 80)  # keeper gate to the drain's pad
     canvas.via2(miss_track, MISS_LINE)
 
     # PREB
@@ -287,11 +297,11 @@ def build(layout, sizes=SIZES, name=NAME, word_lines=False):
                    max(bank.top for bank in tall) + tech.NWELL_ENCLOSURE)
 
     # SUPPLIES
-    # A Metal1 strap on the edge track joins the two VSS rails. The two VDD rails are left to the level
+    # A Metal1 strap on the right edge track joins the two VSS rails, away from PREB and ML. The two VDD rails are left to the level
     # above, as in the bit, because a Metal2 strap beside the PREB track would add 1 fF to PREB.
     wells = [canvas.tie("ntap", 0, width, y) for y in (0, top)]
     substrates = [canvas.tie("ptap", 0, width, y) for y in (lower, upper)]
-    canvas.box("Metal1", STRAP_TRACK - 80, lower, STRAP_TRACK + 80, upper)
+    canvas.box("Metal1", width - STRAP_TRACK - 80, lower, width - STRAP_TRACK + 80, upper)
 
     # WORD-ROW WIRES
     # Both word-line tracks stay free of other Metal3 from edge to edge. The pieces themselves are drawn

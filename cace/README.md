@@ -8,7 +8,7 @@ Each cell has a CACE datasheet here (`CELL.yaml`), and its testbenches are xsche
 | vdd | 1.08, 1.20, 1.32 V |
 | temperature | -40, 27, 125 C |
 
-`bash scripts/datasheets.sh` runs CACE 2.13 on every datasheet (`cace cace/CELL.yaml --source pex -j 2`) and writes `doc/datasheet/CELL.md`. It exits non-zero if CACE fails, writes no summary, or marks any result other than Pass. CACE is installed from PyPI into the project's Python as `cace==2.13.0`. `make datasheets` runs the script after `make pex`, because the extractions and the layouts in `build/gds` are taken as they are. With `-j 2` the six datasheets took 334 s of CACE (bit 106 s, compare 20 s, footer 67 s, precharge 31 s, search-line driver 54 s, store 56 s) in `make datasheets JOBS=2`. The footer's document was then rewritten by `bash scripts/datasheets.sh -j 2 cace/tincup_footer.yaml` (69 s) with the same settings.
+`bash scripts/datasheets.sh` runs CACE 2.13 on every datasheet (`cace cace/CELL.yaml --source pex -j 2`) and writes `doc/datasheet/CELL.md`. It exits non-zero if CACE fails, writes no summary, or marks any result other than Pass. CACE is installed from PyPI into the project's Python as `cace==2.13.0`. `make datasheets` runs the script after `make schematic` and takes the extractions and the layouts in `build/gds` as `make pex` left them, so `make pex` must run first (`make test` does). The script fails if an extraction is missing. With `-j 2` the six datasheets took 334 s of CACE (bit 106 s, compare 20 s, footer 67 s, precharge 31 s, search-line driver 54 s, store 56 s) in `make datasheets JOBS=2`. The footer's document was then rewritten by `bash scripts/datasheets.sh -j 2 cace/tincup_footer.yaml` (69 s) with the same settings.
 
 Each datasheet document names the netlist that was simulated and, under each parameter, every stand-in of its testbench (ideal loads and drivers that stand for a neighbouring circuit) with its value and reason. These come from the datasheet's own keys, which CACE ignores:
 
