@@ -37,13 +37,13 @@ First review
        before the block is laid out.
      - The sizing study gives the ML term of the chosen 0.15 um compare
        stack, 0.81 fJ per bit at tt before wiring (``python3 sizing/run.py
-       segment``, run by ``make test``). On the extracted tile, ML and SL
-       come to 5.27 fJ per bit at tt (``python3 sizing/run.py column``).
-       With the compact precharge cell and the driver, extracted, the
-       table comes to 7.03 fJ per bit, and 7.65 fJ with a 0.62 fJ allowance
-       for the block's wiring, against the 8 fJ row (``python3
-       sizing/run.py periphery``). The block's energy testbench must
-       confirm it.
+       segment``, run by ``make test``). On the extracted tile with the
+       search lines on Metal5, ML and SL come to 5.05 fJ per bit at tt
+       (``python3 sizing/run.py column``). With the compact precharge cell
+       and the driver, extracted, the table comes to 6.83 fJ per bit, and
+       7.39 fJ with a 0.56 fJ allowance for the block's wiring, against the
+       8 fJ row (``python3 sizing/run.py periphery``). The block's energy
+       testbench must confirm it.
    * - DR3
      - high
      - The narrow-width effect hides a halved compare width, and 0.075 um
@@ -228,11 +228,12 @@ Drawn bit and energy plan
      - Re-track the column for its search-line and match-line loads and
        size the periphery on the extracted column.
      - The search lines moved to Metal4 and the match line lost its Metal1
-       run (doc/layout.rst). ``python3 sizing/run.py column`` (run by
-       ``make test``) gives 5.27 fJ per bit of ML and SL on the extracted
-       tile at tt, against the 4.0 fJ aim, and 0.472 ns at ss_cold against
-       the 0.40 ns aim. Both aims are missed, and doc/sizing.rst names the
-       levers that close them. The periphery issue sizes on this tile.
+       run, and in a second pass the search lines moved on to Metal5
+       (doc/layout.rst). ``python3 sizing/run.py column`` (run by ``make
+       test``) gives 5.05 fJ per bit of ML and SL on the extracted tile at
+       tt, against the 4.0 fJ aim, and 0.463 ns at ss_cold against the
+       0.40 ns aim. Both aims are missed, and doc/sizing.rst names the
+       levers that close them.
    * - DR15
      - high
      - A leakage bench that holds ML at vdd counts a missing stack's
@@ -268,16 +269,19 @@ Drawn bit and energy plan
      - The energy figure is the worst over at least two keys, one with no
        two coupled lines rising together.
      - The column study runs four keys. 111111, which raises no two coupled
-       lines together, is the worst at 5.87 fJ per bit.
+       lines together, is the worst at 5.65 fJ per bit, and the periphery
+       study takes the worse of 111111 and 101010. With the search lines on
+       Metal5 a line couples most to the SLB lines beside it, so the
+       friendly keys save up to 0.22 fJ per bit.
    * - DR19
      - medium
      - The storage-node kick was measured without the VGND bounce under it.
      - Kick measured with a footer switch and all six bits missing at
        ff_cold, sf_cold and fs_hot, above VSS and above VGND.
      - The column study, with a 2/0.13 um switch as the footer's sketch.
-       The largest peak is 78.8 mV above VSS at ff_cold, of which at most
-       8.3 mV is above VGND. The footer issue repeats it with the drawn
-       footer.
+       The largest peak is 77.7 mV above VSS at ff_cold, of which at most
+       8.2 mV is above VGND (``make -C sizing`` with the search lines on
+       Metal5). The segments issue repeats it with the drawn footer.
 
 Extraction
 ----------
@@ -342,12 +346,14 @@ Third review and the block plan
        estimated block allowance.
      - At least 1 fJ of margin bought in the cells before the block is
        tiled.
-     - Partly covered. The compact precharge cell, with a 0.15/0.5 um keeper
-       and a 0.2 um precharge device, took the periphery table from 7.360
-       to 7.028 fJ per bit, and the block estimate to 7.650 fJ (``make -C
-       sizing``, doc/sizing.rst "Compact precharge cell"). The mirrored
-       columns carry the rest (``tincup:study:energy_margin`` in
-       ``signoff/pending``).
+     - Partly covered. The compact precharge cell took the periphery table
+       from 7.360 to 7.028 fJ per bit, and the search lines on Metal5 to
+       6.826 fJ, so the block estimate with MATCH from a plain NOR is
+       7.388 fJ (``make -C sizing``, doc/sizing.rst "Energy margin"). The
+       mirrored columns sharing the ML drain were drawn and measured worse
+       (doc/layout.rst, "Column wire, second pass"). The 7.0 fJ at which
+       the block is to be tiled is missed by 0.388 fJ
+       (``tincup:study:energy_margin`` in ``signoff/pending``).
    * - DR24
      - high
      - A shorter halo moves the search-line capacitance by -15% to +23%.

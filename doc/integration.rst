@@ -91,8 +91,8 @@ tincup_compare
 Port    Dir.    Layer   Position (um)                        Pieces
 ======  ======  ======  ===================================  ================
 ML      inout   Metal3  y = 0.435, edge to edge              1
-SL      in      Metal4  x = 3.32, full height                1
-SLB     in      Metal4  x = 0.92, full height                1
+SL      in      Metal5  x = 3.32, full height                1
+SLB     in      Metal5  x = 0.92, full height                1
 D1      in      Metal2  x = 1.15, from y = 1.21 to the top   1
 D2      in      Metal2  x = 3.09, from the bottom to 1.50    1
 VGND    inout   Metal2  x = 2.12, full height                1
@@ -110,8 +110,8 @@ BL1     inout   Metal2  x = 0.23, full height                1
 BL2B    inout   Metal2  x = 0.69, full height                1
 BL1B    inout   Metal2  x = 3.55, full height                1
 BL2     inout   Metal2  x = 4.01, full height                1
-SLB     in      Metal4  x = 0.92, full height                1
-SL      in      Metal4  x = 3.32, full height                1
+SLB     in      Metal5  x = 0.92, full height                1
+SL      in      Metal5  x = 3.32, full height                1
 WL      in      Metal3  y = 2.345 and 5.055, edge to edge    2, joined above
 ML      inout   Metal3  y = 3.215, edge to edge              1
 VGND    inout   Metal3  y = 0.78 and 6.62, edge to edge,     2, joined inside
@@ -133,7 +133,7 @@ Port            Layer   Position (um)                        Pieces
 ==============  ======  ===================================  ================
 BL1_c, BL1B_c,  Metal2  the bit's tracks, full height        1 each
 BL2_c, BL2B_c
-SLc, SLBc       Metal4  the bit's tracks, full height        1 each
+SLc, SLBc       Metal5  the bit's tracks, full height        1 each
 WL0             Metal3  y = 2.345 and 5.055                  2, joined above
 WL1             Metal3  y = 9.745 and 12.455                 2, joined above
 ML0, ML1        Metal3  y = 3.215 (ML0) and 11.585 (ML1)     1 each
@@ -182,8 +182,8 @@ Port    Dir.    Layer   Position (um)                        Pieces
 EVAL    in      Metal3  y = 3.315, edge to edge              1
 SK      in      Metal2  x = 3.14, from the bottom to 1.21    1
 SM      in      Metal2  x = 1.10, from the bottom to 5.465   1
-SL      out     Metal4  x = 3.32, from y = 6.03 to the top   1
-SLB     out     Metal4  x = 0.92, from y = 6.03 to the top   1
+SL      out     Metal5  x = 3.32, from y = 6.03 to the top   1
+SLB     out     Metal5  x = 0.92, from y = 6.03 to the top   1
 VDD     inout   Metal1  rail at y = 6.75                     1
 VSS     inout   Metal1  rail at y = 0                        1
 ======  ======  ======  ===================================  ================
@@ -233,7 +233,7 @@ Port            Layer   Position (um)                        Pieces
 ==============  ======  ===================================  ================
 BL1_c, BL1B_c,  Metal2  the bit's tracks, y = 0 to 7.40      1 each
 BL2_c, BL2B_c
-SLc, SLBc       Metal4  the bit's tracks, y = 0 to 7.40      1 each
+SLc, SLBc       Metal5  the bit's tracks, y = 0 to 7.40      1 each
 WL              Metal3  y = 2.345 and 5.055                  2, joined above
 ML              Metal3  y = 3.215                            1
 VGND            Metal3  y = 0.78 and 6.62, label on 0.78     2, joined inside
@@ -347,18 +347,18 @@ testbenches, and the setup and hold are its trials on the driver loaded by
 Figure                               Value       Source
 ===================================  ==========  ==============================
 precharge, PREB low                  1.0 ns      study cycle. ML reaches 98%
-                                                 from 0 V in at most 0.829 ns
+                                                 from 0 V in at most 0.818 ns
                                                  (ss_hot)
 EVAL rising after PREB rises         0.2 ns      study cycle
 evaluate, EVAL high                  2.0 ns      study cycle. EVAL to MISS
-                                                 takes at most 1.320 ns
+                                                 takes at most 1.279 ns
                                                  (ss_hot)
 EVAL falling before PREB falls       0.8 ns      study cycle. The line needs
-                                                 482 ps to fall (ss_hot)
+                                                 461 ps to fall (ss_hot)
 search cycle                         4.0 ns      sum of the above
-SK, SM setup before EVAL rises       50 ps       setup trials, worst 49 ps
+SK, SM setup before EVAL rises       55 ps       setup trials, worst 52 ps
                                                  (ss_hot, mask clearing)
-SK, SM hold after EVAL falls         0 ps        hold trials, worst -69 ps
+SK, SM hold after EVAL falls         0 ps        hold trials, worst -67 ps
                                                  (ff_cold)
 longest evaluate phase               100 ns      keeper rule at ff_hot
 word-line pulse                      2.0 ns      ``tb_write.sch``. The
@@ -375,7 +375,7 @@ the write driver in place.
 These figures are not yet held on the block. The rows of
 ``signoff/pending`` that hold them are:
 
-* search_timing, in which the block's search testbench holds the 50 ps
+* search_timing, in which the block's search testbench holds the 55 ps
   setup, the 0 ps hold and EVAL falling 0.8 ns before PREB.
 * write_setup_hold, in which the write testbench runs with WSEL, WD and WM
   changing at their setup limit before WE rises and their hold limit after
@@ -454,7 +454,7 @@ reaches an edge meets its neighbour's there.
   upper edge. The VSS rails at 2.78 and 4.62 um and the VDD rails run edge
   to edge in every word-row cell, so they join from cell to cell along the
   word.
-* Bit lines (Metal2) and search lines (Metal4) run through every word and
+* Bit lines (Metal2) and search lines (Metal5) run through every word and
   join from word to word. The search-line driver keeps the four bit-line
   tracks free, so the bit lines pass it to the write driver below.
 * The word line, match line and VGND (Metal3) join along the word. VGND

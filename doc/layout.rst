@@ -12,21 +12,22 @@ store generator then gives the two devices contacts of their own.
 Metal1 is used inside the cells. Metal2 runs vertically and carries the bit
 lines, the storage-node jumpers and VGND inside the bit. Metal3 runs
 horizontally and carries the word lines, the match line and VGND across the
-word. The search lines run vertically on Metal4.
+word. The search lines run vertically on Metal5, and Metal4 holds only the
+pads of their via stacks.
 
 =======  ===========  ========  ============================================
 Track    Offset (um)  Layer     Net
 =======  ===========  ========  ============================================
 BL1      -1.89        Metal2    bit line of half 1
 BL2B     -1.43        Metal2    complement bit line of half 2
-SLB      -1.20        Metal4    complement search line
+SLB      -1.20        Metal5    complement search line
 D1       -0.97        Metal2    half 1's storage node down to the compare
                                 stack
 SLB      -0.46        Metal2    via stack to the SLB gate only
 VGND      0           Metal2    virtual ground, inside the bit only
 SL       +0.46        Metal2    via stack to the SL gate only
 D2       +0.97        Metal2    half 2's storage node up to the compare stack
-SL       +1.20        Metal4    search line
+SL       +1.20        Metal5    search line
 BL1B     +1.43        Metal2    complement bit line of half 1
 BL2      +1.89        Metal2    bit line of half 2
 =======  ===========  ========  ============================================
@@ -62,8 +63,10 @@ reasons.
 * The search lines moved from Metal2, where each ran 0.26 um from the VGND
   track over the whole bit, to Metal4 (DR14). They climb from their gate
   contacts on a via stack and a short Metal3 jog in the compare stack's gate
-  row. On Metal4 they stand 2.4 um apart, and 1.84 um from the next column's
-  lines, between the storage-node and bit-line tracks below.
+  row. They stand 2.4 um apart, and 1.84 um from the next column's lines,
+  between the storage-node and bit-line tracks below. The second pass on
+  the column's wire moved them on to Metal5 (see "Column wire, second
+  pass").
 * Each end of the compare stack climbs to the match line on its own side,
   through the free Metal2 slots of the search-line via stacks below the gate
   row. The Metal1 wire that used to run the length of the substrate rail is
@@ -88,6 +91,75 @@ The figures are the capacitors on each net in ``build/pex/tincup_bit.spice``
 the next column and the next word are present, ML carries 1.13 fF a bit and
 a search line 0.98 fF a bit. The energy and delay on that tile are in
 doc/sizing.rst.
+
+Column wire, second pass
+------------------------
+
+The energy plan asked for three more changes to the bit column before the
+segments are tiled (DR23). Each was drawn, checked with ``signoff run
+signoff/tincup_cells.toml --only drc,lvs`` and extracted with ``make pex``.
+The table gives the capacitors of each net in the two-word tile
+(``build/pex/tincup_tile.spice``), per word for ML and over both words for
+a search line of an inner column.
+
+=================================  ======  ======  ======  =================
+Tile (fF)                          ML      SL      VGND    Kept
+=================================  ======  ======  ======  =================
+search lines on Metal4 (before)    6.80    1.96    12.10
+odd columns mirrored, shared ML    8.84    2.17    14.22   no
+drains at the column edges
+ML's Metal3 line 0.225 um further  7.28    2.03    12.14   no
+from the lower word line
+search lines on Metal5             6.63    1.75    11.54   yes
+=================================  ======  ======  ======  =================
+
+* **Mirrored columns.** The two compare pairs moved to the column's edges
+  so that their ML contacts stood on the boundary, and the tile and the
+  ring tile placed odd columns mirrored about y. The strip of the attempt,
+  from the column's left edge, is in the table below this list. The tile's ML junction
+  area fell from 2.41 to 1.51 um2 (37%), but every ML contact then needed
+  a Metal1 run of 1.2 to 1.7 um along the substrate rail to the nearest
+  free Metal2 slot, because the bit lines hold the Metal2 tracks at both
+  edges. The search gates also needed a poly run of 0.8 um to their via
+  slots, and VGND a Metal1 bar across the column. On the tile the worst
+  search cost 6.35 fJ per bit against 5.87 fJ and the one-bit miss at
+  ss_cold took 0.516 ns against 0.472 ns (``python3 sizing/run.py
+  column``). The change was not kept. Sharing the drain pays only where a
+  free Metal2 slot or a via site lies at the column's edge, which this
+  track plan does not have.
+* **Match line spaced from the word line.** The ML line on Metal3 was
+  raised by 0.225 um, the most that the search lines' via pads in the gate
+  row allow. ML to WL fell from 1.10 to 0.87 fF a word, but ML to SL and
+  SLB and to VGND rose by more, and ML as a whole by 0.48 fF. It was not
+  kept. Lowering the line brings it nearer the word line.
+* **Search lines on Metal5.** Each line climbs from its Metal3 jog through
+  Via3, a Metal4 pad and Via4. A search line lost 10.5% of its capacitance
+  and ML 2.6%. On Metal5 a line couples most to the other search lines
+  (0.27 fF over two words to its SLB, 0.26 fF to the next column's SLB)
+  and less to the word-row nets below. The bit alone carries 0.93 fF on
+  SL against 1.03 fF, and the search-line driver 1.30 fF against 1.27 fF,
+  from its taller via stack. The energy is in doc/sizing.rst.
+
+=============  ==========  ================================================
+Contact or     x (um)      In the mirrored attempt
+gate
+=============  ==========  ================================================
+ML             0           shared with the mirrored neighbour, Metal1 to
+                           the ML via on the D1 slot (1.15 um)
+D1 gate        0.285       Metal1 to the D1 track (1.15 um)
+NA             0.57
+SLB gate       0.855       poly along the gate row to the SLB slot
+                           (1.66 um)
+VGND           1.14        Metal1 bar to the right pair's VGND (3.10 um)
+SL gate        3.385       poly to the SL slot (2.58 um)
+NB             3.67
+D2 gate        3.955       Metal1 to the D2 track (3.09 um)
+ML             4.24        shared, Metal1 to the ML via on the SL slot
+                           (2.58 um)
+=============  ==========  ================================================
+
+In the kept column the strip stands in the middle, with its ML contacts at
+0.805 and 3.435 um, each 0.35 to 0.86 um from its via slot.
 
 Cells
 -----
@@ -232,7 +304,7 @@ contact serves both EVAL gates.
 ========  ========  ====================================================
 Port      Layer     Where
 ========  ========  ====================================================
-SL, SLB   Metal4    at the search-line positions, to the top edge
+SL, SLB   Metal5    at the search-line positions, to the top edge
 EVAL      Metal3    y = 3.215 to 3.415 um, edge to edge
 SK        Metal2    x = 3.14 um, from the lower edge
 SM        Metal2    x = 1.10 um, from the lower edge

@@ -478,7 +478,8 @@ segment bench's precharge PMOS and sense inverter, so that delay, search
 energy and storage-node kick are read with the wire loads in place (design
 review, DR14 to DR19). It is part of ``make -C sizing`` and runs alone with
 ``python3 sizing/run.py column``, which writes ``build/sizing/column.txt``.
-The study took 32 s on two cores (``taskset -c 4,5 make -C sizing column``).
+The study took 32 s on two cores (``taskset -c 4,5 make -C sizing column``)
+when it was first written.
 
 Netlist
 ~~~~~~~
@@ -490,9 +491,11 @@ schematic's flattened names (``xw0b3_D1``, ``xw0b3_xcompare_NA``). The study
 fails if that file has other ports, holds anything but kit devices and
 capacitors, or lacks a probed net.
 
-Every figure below comes from the tile as extracted from the working layout
-of the re-tracked bit column (``column.standin = 0``), so the figures will
-move with the layout. Where the tile has not been extracted, the study
+Every figure below comes from the tile as extracted from the bit column
+with its search lines on Metal5 (``column.standin = 0``, ``make -C sizing
+JOBS=4`` after the column's second pass, doc/layout.rst), so the figures
+will move with the layout. Where a figure of the first pass (search lines on
+Metal4) is given, it says so. Where the tile has not been extracted, the study
 builds a stand-in in ``build/sizing/column`` from twelve copies of
 ``build/pex/tincup_bit.spice``, flattened with the tile's ports and net
 names, and prints ``column.standin = 1``. The stand-in has no capacitance
@@ -537,13 +540,14 @@ rises from 0 V, per bit.
 Corner     Key 0 (ns)  Key 1 (ns)  Schematic     ML energy
                                    (ns)          (fJ per bit)
 =========  ==========  ==========  ============  =============
-ss_cold    0.471       0.472       0.218         2.20
-sf_cold    0.353       0.354       0.166         2.21
-tt         0.278       0.279       0.138         2.80
+ss_cold    0.462       0.463       0.218         2.16
+sf_cold    0.346       0.347       0.166         2.18
+tt         0.273       0.274       0.138         2.76
 =========  ==========  ==========  ============  =============
 
 The schematic column repeats the compare-width table at 0.15 um. The wire
-load slows the miss by a factor of 2.0 to 2.2.
+load slows the miss by a factor of 2.0 to 2.1. With the search lines on
+Metal4 the miss took 0.472 ns at ss_cold.
 
 Search energy
 ~~~~~~~~~~~~~
@@ -562,27 +566,29 @@ precharge to the end of evaluate, over the tile's 12 bits (DR9).
   takes in the charge that the falling ML pulls through its coupling to the
   raised line. A line that stays low costs nothing.
 * Keys are written from bit 5 down to bit 0, and every bit stores the
-  complement of its key bit. In the tile, each bit's SL couples by 0.24 fF to
-  its own SLB and by 0.23 fF to the next bit's SLB. Keys 111111 and 000000
+  complement of its key bit. In the tile, each bit's SL couples by 0.27 fF to
+  its own SLB and by 0.26 fF to the next bit's SLB (0.24 and 0.23 fF on
+  Metal4). Keys 111111 and 000000
   raise only SL or only SLB, so no two coupled lines rise together. Keys
-  101010 and 010101 raise two and three coupled pairs (0.47 and 0.70 fF, as
+  101010 and 010101 raise two and three coupled pairs (0.53 and 0.79 fF, as
   the study prints them), see DR18.
 
 =======  ======  ======  ======  ======  ======
 Key      ML      SL      Sense   PREB    Total
 =======  ======  ======  ======  ======  ======
-111111   3.258   2.015   0.379   0.221   5.874
-000000   3.270   1.965   0.379   0.221   5.834
-101010   3.264   1.888   0.379   0.221   5.752
-010101   3.264   1.815   0.379   0.221   5.680
+111111   3.200   1.847   0.379   0.221   5.647
+000000   3.211   1.798   0.379   0.221   5.608
+101010   3.205   1.706   0.379   0.221   5.511
+010101   3.205   1.626   0.379   0.221   5.432
 =======  ======  ======  ======  ======  ======
 
 The figures are in fJ per bit. The cells and bit lines drew less than
 0.001 fJ per bit, and the total includes them. Raising coupled lines
-together saves up to 0.2 fJ per bit of SL energy, as DR18 expects, so the
-worst key is 111111 with 5.87 fJ per bit. Its ML and SL terms come to
-5.27 fJ, which is 32% over the 4.0 fJ that DR14 aims at for ML and SL
-together, before the drivers, keeper, MISS and MATCH wires are counted.
+together saves up to 0.22 fJ per bit of SL energy, as DR18 expects, so the
+worst key is 111111 with 5.65 fJ per bit (5.87 fJ with the search lines on
+Metal4). Its ML and SL terms come to 5.05 fJ, which is 26% over the 4.0 fJ
+that DR14 aims at for ML and SL together, before the drivers, keeper, MISS
+and MATCH wires are counted.
 
 Hand figure
 ~~~~~~~~~~~
@@ -604,17 +610,18 @@ tile with every capacitor removed.
 * The leakage over each ramp is taken as twice the charge of the 0.5 ns
   quiet interval after it.
 
-C_ML came to 2.05 fF per bit (1.13 fF wire). A search line carries 1.94 to
-2.04 fF of wire over its two bits and 0.52 fF of search-device gates.
+C_ML came to 2.02 fF per bit (1.11 fF wire). A search line carries 1.74 to
+1.83 fF of wire over its two bits and about 0.53 fF of search-device gates
+(2.27 to 2.29 fF in all).
 
 =======  ======  ======  ======  ======  ======  ======  ==========
 Key      ML      ML      Ratio   SL      SL      Ratio   One-cycle
          (sim)   (hand)          (sim)   (hand)          ML ratio
 =======  ======  ======  ======  ======  ======  ======  ==========
-111111   3.258   2.954   1.10    2.015   1.797   1.12    -0.02
-000000   3.270   2.954   1.11    1.965   1.783   1.10    -0.02
-101010   3.264   2.954   1.10    1.888   1.799   1.05    -0.02
-010101   3.264   2.954   1.10    1.815   1.781   1.02    -0.02
+111111   3.200   2.912   1.10    1.847   1.649   1.12    -0.02
+000000   3.211   2.912   1.10    1.798   1.637   1.10    -0.02
+101010   3.205   2.912   1.10    1.706   1.652   1.03    -0.02
+010101   3.205   2.912   1.10    1.626   1.633   1.00    -0.02
 =======  ======  ======  ======  ======  ======  ======  ==========
 
 The study fails unless the ML term, the SL term and their sum each agree
@@ -681,16 +688,16 @@ larger figure of the two keys is given.
 Corner     Word  VGND peak   Above VSS   Above VGND
                  (mV)        (mV)        (mV)
 =========  ====  ==========  ==========  ==========
-ff_cold    0     84.5        78.8        7.5
-ff_cold    1     74.7        68.9        6.4
-sf_cold    0     53.6        48.4        4.7
-sf_cold    1     49.3        42.5        8.3
-fs_hot     0     68.3        62.7        6.1
-fs_hot     1     62.2        54.8        6.5
+ff_cold    0     82.7        77.7        7.6
+ff_cold    1     72.9        67.7        6.4
+sf_cold    0     52.0        47.8        4.7
+sf_cold    1     47.4        41.6        8.2
+fs_hot     0     66.3        61.7        6.1
+fs_hot     1     59.9        53.7        6.8
 =========  ====  ==========  ==========  ==========
 
 Almost all of the peak above VSS is VGND bounce, which the '0' nodes follow
-through their pull-downs. The search-line edge itself adds at most 8.3 mV,
+through their pull-downs. The search-line edge itself adds at most 8.2 mV,
 at sf_cold on the X bit of word 1. No storage node lost its state.
 
 Halved compare devices with wire loads
@@ -711,12 +718,12 @@ energy are read as in the delay table.
 Attempt           Corner     Delay     Halved    Change    ML energy  Halved
                              (ns)      (ns)      (%)       (fJ/bit)   (fJ/bit)
 ================  =========  ========  ========  ========  =========  =========
-0.15 to 0.075     ss_cold    0.472     0.551     +16.6     2.20       2.02
-0.15 to 0.075     sf_cold    0.354     0.414     +16.9     2.21       2.04
-0.30 to 0.15      ss_cold    0.447     0.472     +5.5      2.54       2.20
-0.30 to 0.15      sf_cold    0.339     0.354     +4.4      2.57       2.21
-2 x 0.15 to 0.15  ss_cold    0.298     0.472     +58.3     2.46       2.20
-2 x 0.15 to 0.15  sf_cold    0.225     0.354     +57.1     2.49       2.21
+0.15 to 0.075     ss_cold    0.463     0.539     +16.4     2.16       1.99
+0.15 to 0.075     sf_cold    0.347     0.405     +16.7     2.18       2.00
+0.30 to 0.15      ss_cold    0.440     0.463     +5.3      2.51       2.16
+0.30 to 0.15      sf_cold    0.333     0.347     +4.1      2.53       2.18
+2 x 0.15 to 0.15  ss_cold    0.294     0.463     +57.8     2.43       2.16
+2 x 0.15 to 0.15  sf_cold    0.222     0.347     +56.5     2.45       2.18
 ================  =========  ========  ========  ========  =========  =========
 
 With wire on ML, a halved device no longer sheds match-line load as fast as
@@ -724,9 +731,9 @@ it loses current, so every halving slows the miss, unlike the schematic
 segment. The chosen stack still cannot carry the fault.
 
 * The chosen 0.15 um device halves to 0.075 um, which cannot be drawn.
-* A drawable halving (0.3 to 0.15 um) moves the delay by 4.4 to 5.5%, less
+* A drawable halving (0.3 to 0.15 um) moves the delay by 4.1 to 5.3%, less
   than the 15% spread of the schematic mismatch samples at ss_cold.
-* Halving a two-finger stack to one finger slows the miss by 57 to 58%, but
+* Halving a two-finger stack to one finger slows the miss by 56 to 58%, but
   the chosen stack has one finger.
 
 The entry therefore stays a listed miss with the narrow-width reason (DR3).
@@ -804,8 +811,9 @@ with the finger width. The perimeters and the wire stay as drawn. The
 candidates below are copies made the same way.
 
 Every figure in this section comes from the run ``make -C sizing JOBS=4``
-on the compact precharge cell and the search-line driver, extracted at the
-sizes above, except where a figure names another run. Its figures are in
+on the compact precharge cell, the search-line driver and the tile,
+extracted with the search lines on Metal5, except where a figure names
+another run. Its figures are in
 ``build/sizing/periphery.txt``. The study
 alone runs with ``python3 sizing/run.py periphery`` on the same cells. The
 run printed both cells as extracted netlists with nothing resized
@@ -873,19 +881,19 @@ phase that the datasheet quotes, which we set at 100 ns:
 ==============================  ======================
 Figure (ff_hot)                 Value
 ==============================  ======================
-I_leak at VDD                   25.2 nA
-I_leak at 0.9 VDD               26.1 nA
-Q_couple                        0.733 fC
-Demand (I_leak + Q/100 ns)      33.4 nA
+I_leak at VDD                   25.3 nA
+I_leak at 0.9 VDD               26.2 nA
+Q_couple                        0.621 fC
+Demand (I_leak + Q/100 ns)      32.4 nA
 I_keeper, 0.15/0.5 um (drawn)   3263 nA
-Margin (rule: at least 2)       97.7
-I_keeper, L = 0.75 um           2152 nA (margin 64.4)
-I_keeper, L = 1.0 um            1608 nA (margin 48.1)
+Margin (rule: at least 2)       100.9
+I_keeper, L = 0.75 um           2152 nA (margin 66.5)
+I_keeper, L = 1.0 um            1608 nA (margin 49.7)
 ==============================  ======================
 
 In the same run, word 1 is precharged once and then evaluates for 100 ns
-with only its keeper. Its ML stayed at or above 0.9697 VDD, and MISS peaked
-at 0.0026 VDD. Every length meets the rule with a margin of 48 or more, so
+with only its keeper. Its ML stayed at or above 0.9737 VDD, and MISS peaked
+at 0.0026 VDD. Every length meets the rule with a margin of 49 or more, so
 the rule does not set the length. It was chosen on energy and on the
 one-bit miss at ss_cold and ss_hot (see "Compact precharge cell"). With the
 1.0 um keeper of the first cell, the same check gave 48.2 and an ML of at
@@ -903,8 +911,10 @@ at the first cell's sizes, while PREB kept its 0.9 fF, most of which is
 its 7.4 um track.
 
 The keeper length was chosen again from 0.5, 0.75 and 1.0 um, and the
-precharge device was tried at 0.2 um. All come from the candidate table
-below, whose segment figures are the worse of ss_cold and ss_hot.
+precharge device was tried at 0.2 um. The figures of this part come from
+the candidate table of the run on the compact cell with the search lines
+still on Metal4 (``make -C sizing JOBS=4`` at commit b736d78), whose
+segment figures are the worse of ss_cold and ss_hot.
 
 ================  ==========  ========  ==========  ==========
 Keeper L (um)     Margin      SL to     Precharge   Total
@@ -984,7 +994,7 @@ tt_hot     0.556      0.463      0.478      0.517      0.558
 
 We chose the 0.13 um NMOS, which puts the trip between 0.426 and 0.529 VDD.
 That departs from the long NMOS of DR6. A 0.5 um NMOS (candidate
-"sense_n L 0.5") slows the miss from SL to 0.873 ns, against 0.838 ns, and
+"sense_n L 0.5") slows the miss from SL to 0.850 ns, against 0.816 ns, and
 costs 0.240 fJ per bit at tt (a difference of the candidate totals). The
 PMOS stays at the minimum that DR6 sets for the retention row.
 
@@ -1003,25 +1013,26 @@ Corner     EVAL to   SL to     EVAL to   SL rise   SL down   Precharge
            MISS      MISS      SL        10-90%    (ps)      to 98%
            (ns)      (ns)      (ps)      (ps)                (ns)
 =========  ========  ========  ========  ========  ========  =========
-tt         0.723     0.434     288       313       287       0.491
-ss_hot     1.320     0.812     509       546       482       0.829
-ss_cold    1.307     0.840     467       451       434       0.728
-ff_hot     0.541     0.312     230       268       239       0.381
-ff_cold    0.467     0.269     198       218       200       0.303
-sf_cold    0.936     0.593     343       313       346       0.491
-fs_hot     0.966     0.560     406       481       368       0.720
-tt_hot     0.777     0.459     318       361       316       0.542
+tt         0.701     0.423     277       291       274       0.484
+ss_hot     1.279     0.790     489       508       461       0.818
+ss_cold    1.268     0.818     450       419       415       0.718
+ff_hot     0.526     0.305     221       251       228       0.376
+ff_cold    0.453     0.263     190       203       191       0.299
+sf_cold    0.909     0.578     332       292       329       0.485
+fs_hot     0.935     0.546     389       448       353       0.710
+tt_hot     0.753     0.448     306       337       302       0.535
 =========  ========  ========  ========  ========  ========  =========
 
 search_delay runs from the search-line edge to the sense output and is
 limited to 1.5 ns (``signoff/tincup_array.limits.toml``). SL to MISS is
-0.840 ns at its worst corner (ss_cold), 0.660 ns under the limit (a
-difference). EVAL to MISS, which adds the driver, is 1.320 ns at ss_hot.
-Against the first precharge cell (0.826 ns at ss_cold, 0.835 ns at ss_hot)
-the worst SL to MISS is 0.6% longer (a ratio). The precharge from 0 V takes
-up to 24% longer (0.829 against 0.671 ns at ss_hot), because the precharge
-device went from 0.3 to 0.2 um. It stays within the 1.0 ns phase with
-0.171 ns to spare (a difference).
+0.818 ns at its worst corner (ss_cold), 0.682 ns under the limit (a
+difference). EVAL to MISS, which adds the driver, is 1.279 ns at ss_hot.
+Against the first precharge cell with the search lines on Metal4 (0.826 ns
+at ss_cold, 0.835 ns at ss_hot) the worst SL to MISS is 2% shorter (a
+ratio). The precharge from 0 V takes up to 22% longer (0.818 against
+0.671 ns at ss_hot), because the precharge device went from 0.3 to
+0.2 um. It stays within the 1.0 ns phase with 0.182 ns to spare (a
+difference).
 The wire of the block between the driver and the far word is modelled only
 by its capacitance, since the extraction holds no resistance.
 
@@ -1032,14 +1043,14 @@ The driven line must be below 10% of VDD when PREB falls, so that no
 missing stack conducts into the precharge (DR2). The study fails if the
 line's fall ("SL down" above) at any corner is longer than the benches'
 gap, and records the longest as ``periphery.gap.needed_ps``. The run
-printed "EVAL must fall 482 ps before PREB (ss_hot); the benches use
+printed "EVAL must fall 461 ps before PREB (ss_hot); the benches use
 0.8 ns".
 
 The datasheet must quote 0.8 ns, the gap with which every figure in this
-section was simulated. It leaves 318 ps beyond the fall at ss_hot (a
+section was simulated. It leaves 339 ps beyond the fall at ss_hot (a
 difference). No shorter gap was run apart from one energy check. With EVAL
-falling 0.1 ns before PREB, the ML term at tt reads 3.876 fJ per bit
-against 3.401 fJ, because the line is still high when the precharge starts
+falling 0.1 ns before PREB, the ML term at tt reads 3.768 fJ per bit
+against 3.349 fJ, because the line is still high when the precharge starts
 and the missing stacks conduct into it.
 
 The fall starts when the NAND output rises through one 0.15 um PMOS, which
@@ -1048,16 +1059,15 @@ EVAL sits at the foot of each stack, the two middle nodes of the NAND follow
 the output up as well. The output NMOS then empties the line. The candidate
 table (worse of ss_cold and ss_hot) shows what each part does.
 
-* A 0.3 um NAND PMOS shortens the fall from 472 to 427 ps and costs
-  0.083 fJ per bit, of which 0.045 fJ is on EVAL (differences of the
-  candidate figures).
+* A 0.3 um NAND PMOS shortens the fall from 450 to 406 ps and costs
+  0.082 fJ per bit (differences of the candidate figures).
 * The output NMOS sets most of the fall, through the narrow-width effect of
-  its fingers. One finger takes 731 ps at 0.15 um ("driver 0.3/0.15") and
-  744 ps at 0.2 um. The chosen two fingers of 0.15 um take 472 ps, and two
-  fingers of 0.3 um take 438 ps.
+  its fingers. One finger takes 688 ps at 0.15 um ("driver 0.3/0.15") and
+  701 ps at 0.2 um. The chosen two fingers of 0.15 um take 450 ps, and two
+  fingers of 0.3 um take 422 ps.
 * EVAL next to the output (a copy with the gates of the top and bottom
-  NMOS swapped in both stacks) shortens the fall to 451 ps and saves
-  0.052 fJ per bit, because the middle nodes then stay low.
+  NMOS swapped in both stacks) shortens the fall to 429 ps and saves
+  0.054 fJ per bit, because the middle nodes then stay low.
 
 Fourfold keeper
 ~~~~~~~~~~~~~~~
@@ -1072,8 +1082,8 @@ Corner     Clean     Fourfold
            MISS
            (ns)
 =========  ========  ===================================
-ss_cold    0.840     no miss while EVAL was high (2.0 ns)
-sf_cold    0.593     no miss while EVAL was high (2.0 ns)
+ss_cold    0.818     no miss while EVAL was high (2.0 ns)
+sf_cold    0.578     no miss while EVAL was high (2.0 ns)
 =========  ========  ===================================
 
 A miss that does not come in the evaluate window is printed as such and
@@ -1118,22 +1128,29 @@ largest limit of the four cases at each corner.
 Corner     Setup      Case      Hold       Case
            (ps)                 (ps)
 =========  =========  ========  =========  ========
-tt         24         maskoff   -100       keyrise
-ss_hot     49         maskoff   -172       keyrise
-ss_cold    44         maskoff   -162       keyrise
-ff_hot     13         maskoff   -74        keyrise
-ff_cold    16         maskoff   -69        keyrise
-sf_cold    26         maskoff   -118       keyrise
-fs_hot     34         maskoff   -131       keyrise
-tt_hot     24         maskoff   -105       keyrise
+tt         26         maskoff   -98        keyrise
+ss_hot     52         maskoff   -170       keyrise
+ss_cold    49         maskoff   -160       keyrise
+ff_hot     13         maskoff   -72        keyrise
+ff_cold    16         maskoff   -67        keyrise
+sf_cold    29         maskoff   -116       keyrise
+fs_hot     39         maskoff   -131       keyrise
+tt_hot     26         maskoff   -103       keyrise
 =========  =========  ========  =========  ========
 
 The mask sets the setup at every corner, because a mask that clears late
 holds the selected line back by the SM inverter. Every hold is negative,
 because a key that changes back shortly before EVAL falls reaches the line
-only after the driver's delay. The datasheet can quote 50 ps setup and
-0 ps hold, which cover the worst corners (49 ps at ss_hot and -69 ps at
+only after the driver's delay. The datasheet can quote 55 ps setup and
+0 ps hold, which cover the worst corners (52 ps at ss_hot and -67 ps at
 ff_cold).
+
+With the search lines on Metal4 the setup was at most 49 ps (ss_hot) and
+44 ps at ss_cold, so the line on Metal5 needs up to 11% more setup (a
+ratio, at ss_cold). The trial holds the selected line to 10% over its
+settled rise, and that rise is now shorter (419 against 451 ps at
+ss_cold), so the same late mask costs a larger share of it. The quoted
+setup rose from 50 to 55 ps with it.
 
 False misses
 ~~~~~~~~~~~~
@@ -1209,46 +1226,66 @@ precharge cell's wire on them.
 ==================  ==========  ========  ===================================
 Term (fJ per bit)   Sim         Hand      Hand C
 ==================  ==========  ========  ===================================
-ML                  3.401       2.985     12.44 fF per word
-SL wire and gates   1.761       1.731     19.23 fF per line
-SL driver           0.584       0.426     4.73 fF per column (SL side)
-Sense and keeper    0.766       0.617     2.57 fF on MISS per word
+ML                  3.349       2.943     12.26 fF per word
+SL wire and gates   1.611       1.583     17.59 fF per line
+SL driver           0.587       0.429     4.77 fF per column (SL side)
+Sense and keeper    0.765       0.617     2.57 fF on MISS per word
 PREB                0.346       0.284     1.18 fF per word
 EVAL                0.169       0.161     1.79 fF per column
 Cells, bit lines    0.001
-**Total**           **7.028**
+**Total**           **6.826**
 ==================  ==========  ========  ===================================
 
 Key 111111, with no two coupled lines rising together, was the worse of
-111111 and 101010 (7.028 against 7.027 fJ). The study fails unless the ML
+111111 and 101010 (6.826 against 6.824 fJ). The study fails unless the ML
 term and the lines with their drivers (matching run) agree with the hand
 figure within 20%, and unless the ML term of the first cycle, which starts
-precharged, fails that check. The ratios were 1.139 and 1.073 for key
-111111 (1.142 and 1.066 for 101010), and the first cycle's ML ratio was
--0.034. The ML term reads high for the reason given under the extracted
+precharged, fails that check. The ratios were 1.138 and 1.078 for key
+111111 (1.141 and 1.069 for 101010), and the first cycle's ML ratio was
+-0.034.
+
+The row of the specification takes the worst of three placements of the
+misses: in segment 0 of every word, in segment 1, and in both. The tile's
+two words stand for a word's two segments, and the study runs each key with
+word 0 alone missing, word 1 alone missing and both missing. The study
+fails unless a one-word placement holds its ML term within 20% of half the
+hand figure and draws less than both words missing.
+
+=============  ==========  ==========  ==========
+Key            Word 0      Word 1      Both
+               missing     missing     missing
+=============  ==========  ==========  ==========
+111111         4.722       4.722       6.826
+101010         4.716       4.716       6.824
+=============  ==========  ==========  ==========
+
+The figures are fJ per bit over the tile's 12 bits. With one word missing
+the ML term is 1.712 fJ (1.164 of the hand figure's half) for key 111111,
+and the lines, drivers and PREB cost what they cost with both missing. The ML term reads high for the reason given under the extracted
 column (ML and the raised line move against each other), and more so here
 because the precharge window also holds what the keeper and the sense draw
-while ML rises. The periphery cells' own wire makes up 0.925 fJ per bit of
+while ML rises. The periphery cells' own wire makes up 0.928 fJ per bit of
 the hand figure (1.051 fJ with the first precharge cell).
 
 Block wiring is not in the bench. Its allowance is taken at the tile's
-line capacitance per um (0.1326 fF/um), with each net switching once per
-search.
+line capacitance per um (0.1187 fF/um with the search lines on Metal5,
+0.1326 fF/um on Metal4), with each net switching once per search.
 
 ===============================================  ============  ==============
 Net                                              Length or C   fJ per bit
 ===============================================  ============  ==============
-PREB trunk over 16 words                         118.4 um      0.118
-EVAL trunk over 12 columns                       50.88 um      0.051
-MATCH per word, 6 columns of wire and 3 drains   3.78 fF       0.454
+PREB trunk over 16 words                         118.4 um      0.105
+EVAL trunk over 12 columns                       50.88 um      0.045
+MATCH per word, 6 columns of wire and 3 drains   3.43 fF       0.412
 MISS wire and match-gate input                   in bench      (1 fF on MISS)
-**Allowance**                                                  **0.622**
+**Allowance**                                                  **0.562**
 ===============================================  ============  ==============
 
-With the allowance the block comes to 7.650 fJ per bit. The run printed
-"worst key 111111: 7.028 fJ per bit, 7.650 with 0.622 of block wiring,
-limit 8". The margin to the 8 fJ of search_energy is 0.35 fJ (a
-difference), against 0.02 fJ with the first precharge cell (7.982 fJ). The
+With the allowance the block comes to 7.388 fJ per bit. The run printed
+"worst key 111111: 6.826 fJ per bit, 7.388 with 0.562 of block wiring,
+limit 8". The margin to the 8 fJ of search_energy is 0.61 fJ (a
+difference), against 0.02 fJ with the first precharge cell (7.982 fJ) and
+0.35 fJ with the compact cell and the search lines on Metal4 (7.650 fJ). The
 allowance is an estimate at the tile's capacitance per um rather than an
 extraction of the block. MATCH is taken from a plain NOR of the two MISS
 outputs, which rises and falls in every cycle for a missing word.
@@ -1256,8 +1293,8 @@ outputs, which rises and falls in every cycle for a missing word.
 Note that the PREB and EVAL trunks of the allowance are the cells' own
 tracks abutted (7.4 um of PREB per precharge cell, 4.24 um of EVAL per
 driver), whose capacitance the bench already holds in the extracted cells.
-The allowance therefore counts them twice, 0.169 fJ per bit of its
-0.622 fJ. We keep the allowance as it stands until the block's extraction
+The allowance therefore counts them twice, 0.150 fJ per bit of its
+0.562 fJ. We keep the allowance as it stands until the block's extraction
 replaces it, so the estimate errs high.
 
 Should the extracted block miss 8 fJ, these levers remain. The first three
@@ -1268,10 +1305,51 @@ are differences of the block column of the candidate table.
 * A one-finger output NMOS ("driver 0.3/0.15") saves 0.071 fJ, but the
   line's fall grows to 731 ps of the 0.8 ns gap.
 * A 0.15 um precharge device saves 0.032 fJ over the chosen 0.2 um one
-  and needs 0.863 ns of the 1.0 ns precharge phase.
+  and needs 0.852 ns of the 1.0 ns precharge phase.
 * The levers of "Closing the aims" (a second segment that evaluates only
   where segment 0 matched, or a match line that swings below VDD) act on
   the ML and sense terms. Neither was simulated with the periphery.
+
+Energy margin
+~~~~~~~~~~~~~
+
+The block is to be tiled once the study's block estimate, with MATCH from
+a plain NOR of the two MISS outputs, is at most 7.0 fJ per bit (DR23). The
+compact precharge cell and the second pass on the bit column bought this
+much, each figure from the run named beside it.
+
+==========================================  ========  ========  ==================
+Step                                        Table     Block     Run
+                                            (fJ)      (fJ)
+==========================================  ========  ========  ==================
+first precharge cell, search lines Metal4   7.360     7.982     ``make -C
+                                                                sizing`` at
+                                                                4c3d581
+compact precharge cell                      7.028     7.650     the same at
+                                                                b736d78
+search lines on Metal5                      6.826     7.388     the run of this
+                                                                section
+==========================================  ========  ========  ==================
+
+The block estimate stays 0.388 fJ over 7.0 fJ. Three attempts on the bit
+column stand behind it (doc/layout.rst, "Column wire, second pass").
+
+* Odd columns mirrored with the ML drains shared at the column edges. The
+  worst search on the tile rose from 5.87 to 6.35 fJ per bit, because every
+  edge contact needed a Metal1 run along the substrate rail to a free
+  Metal2 slot. Not kept.
+* The match line raised 0.225 um away from the lower word line. ML rose by
+  0.48 fF a word, because it came nearer the search lines' via pads and
+  VGND. Not kept.
+* The search lines on Metal5. The tile's worst search fell from 5.87 to
+  5.65 fJ per bit, and the block estimate from 7.650 to 7.388 fJ. Kept.
+
+Two terms of the estimate remain for other parts. The allowance counts the
+PREB and EVAL trunks twice (0.150 fJ, see "Search energy"), which the
+block's extraction will settle, and the 1 fF stand-in on MISS is to fall to
+0.5 fF with the match gate (about 0.13 fJ by the probe of DR23). Both
+together would bring the estimate to about 7.1 fJ. The row
+``tincup:study:energy_margin`` in ``signoff/pending`` carries the figure.
 
 Candidates
 ~~~~~~~~~~
@@ -1280,7 +1358,7 @@ Each row changes one role, or both output devices, from the chosen sizes
 in a copy of the extraction, made as described above. The segment figures
 are the worse of ss_cold and ss_hot for key 1, and the energy terms are
 those of the missing run at tt for key 111111 (fJ per bit). "block" adds
-the 0.622 fJ allowance. The table is as the run printed it.
+the 0.562 fJ allowance. The table is as the run printed it.
 
 ===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
 Candidate                    SL to   EVAL    Rise   Down   Pre-    ML     Sense  Driver  Total  Block
@@ -1288,27 +1366,27 @@ Candidate                    SL to   EVAL    Rise   Down   Pre-    ML     Sense 
                              (ns)    MISS                  (ns)
                                      (ns)
 ===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
-chosen                       0.838   1.292   534    472    0.828   3.401  0.766  0.584   7.027  7.649
-precharge 0.15               0.837   1.290   534    472    0.863   3.391  0.767  0.584   6.995  7.617
-keeper L 0.75                0.805   1.283   535    472    0.858   3.480  0.741  0.584   7.081  7.704
-keeper L 1.0                 0.804   1.287   535    472    0.881   3.557  0.741  0.584   7.158  7.780
-keeper L 2.0                 0.846   1.328   534    472    0.950   3.854  0.805  0.584   7.519  8.141
-keeper L 1.0, precharge 0.3  0.810   1.292   535    472    0.649   3.575  0.742  0.584   7.222  7.845
-sense_n L 0.5                0.873   1.336   534    472    0.907   3.544  0.863  0.584   7.267  7.889
-nand_p 0.3                   0.838   1.319   537    427    0.828   3.402  0.766  0.622   7.110  7.732
-driver_n 0.2                 0.837   1.277   529    744    0.828   3.384  0.765  0.548   6.973  7.595
-driver_n 0.6                 0.842   1.334   548    438    0.828   3.408  0.766  0.683   7.133  7.755
-driver 0.6/0.3               0.803   1.214   388    499    0.828   3.400  0.758  0.667   7.101  7.724
-driver 0.3/0.15              0.836   1.270   527    731    0.828   3.383  0.765  0.531   6.955  7.577
-EVAL at output               0.838   1.275   534    451    0.828   3.402  0.767  0.535   6.974  7.596
+chosen                       0.816   1.251   496    450    0.816   3.349  0.765  0.587   6.825  7.388
+precharge 0.15               0.814   1.249   496    450    0.852   3.338  0.766  0.587   6.793  7.355
+keeper L 0.75                0.783   1.241   496    450    0.847   3.428  0.740  0.587   6.880  7.442
+keeper L 1.0                 0.783   1.245   496    450    0.869   3.504  0.740  0.587   6.956  7.519
+keeper L 2.0                 0.824   1.287   496    450    0.938   3.802  0.805  0.587   7.319  7.881
+keeper L 1.0, precharge 0.3  0.788   1.251   496    450    0.641   3.523  0.741  0.587   7.021  7.583
+sense_n L 0.5                0.850   1.294   496    450    0.897   3.492  0.861  0.587   7.065  7.627
+nand_p 0.3                   0.815   1.277   499    406    0.816   3.349  0.764  0.625   6.907  7.470
+driver_n 0.2                 0.814   1.236   491    701    0.816   3.332  0.764  0.551   6.772  7.334
+driver_n 0.6                 0.819   1.292   510    422    0.816   3.355  0.765  0.685   6.930  7.493
+driver 0.6/0.3               0.784   1.182   363    477    0.816   3.348  0.757  0.670   6.899  7.462
+driver 0.3/0.15              0.813   1.229   489    688    0.816   3.332  0.764  0.534   6.754  7.316
+EVAL at output               0.816   1.233   496    429    0.816   3.349  0.765  0.538   6.771  7.334
 ===========================  ======  ======  =====  =====  ======  =====  =====  ======  =====  =====
 
 The "chosen" row is the drawn cells at the sizes above. It is the study's
 candidate "driver 0.3/0.3", the output stage 0.3/0.3 um in two fingers
 each, which the study leaves out of the list because it equals SIZES. Its
 total leaves out the cells and bit lines, so it reads 0.001 fJ below the
-energy table (7.027 against 7.028). Its SL figure is key 1 only, against
-the worse of both keys in the one-bit-miss table (0.838 against 0.840 ns).
+energy table (6.825 against 6.826). Its SL figure is key 1 only, against
+the worse of both keys in the one-bit-miss table (0.816 against 0.818 ns).
 The row "keeper L 1.0, precharge 0.3" is the compact cell at the first
 cell's sizes.
 In the copies, the output NMOS keeps one finger at 0.15 and 0.2 um, and
@@ -1370,7 +1448,7 @@ footer_retain      0.30/0.13     1
 
 These are the preliminary sizes of SIZES, and we keep them.
 
-* The footer penalty is 5.3% at its worst corner (sf_cold), under the 10%
+* The footer penalty is 5.2% at its worst corner (ss_cold), under the 10%
   we aimed at and far under the 25% of footer_penalty, so the main switch
   need not grow.
 * Retention leakage at tt_hot is 39.8% (all X). It meets the 50% of
@@ -1386,9 +1464,10 @@ The study is part of ``make -C sizing`` and runs alone with
 ``make -C sizing footer`` or ``python3 sizing/run.py footer``. It writes
 ``build/sizing/footer.txt`` only when none of its checks fails. Every
 figure in this section comes from one run, ``make -C sizing JOBS=4`` on
-the compact precharge cell (0.2 um precharge device, 0.15/0.5 um keeper).
-The redraw moved only the bounce, the penalty and the leakage currents,
-by at most 0.7 points of penalty (a difference). Where the text gives a difference or a
+the compact precharge cell (0.2 um precharge device, 0.15/0.5 um keeper)
+with the search lines on Metal5. The two redraws moved only the bounce,
+the penalty and the leakage currents, by at most 0.6 points of penalty (a
+difference). Where the text gives a difference or a
 ratio of printed figures, it says so.
 
 The corners are those of ``signoff/tincup_cells.limits.toml``, and the study
@@ -1448,14 +1527,14 @@ lines switch, with all six bits missing.
 Corner     Active       Retention    Cut-off      Bounce
            (uV)         (mV)         (mV)         (mV)
 =========  ===========  ===========  ===========  ===========
-tt         0.1          122.6        435.7        70.4
-ss_hot     0.6          144.1        579.3        58.4
-ss_cold    0.0          205.0        603.8        50.5
-ff_hot     38.5         186.7        1128.0       97.6
-ff_cold    0.1          155.1        791.6        87.9
-sf_cold    0.0          196.3        881.9        55.1
-fs_hot     12.0         121.6        262.7        71.3
-tt_hot     5.4          151.2        616.7        76.6
+tt         0.1          122.6        435.7        69.6
+ss_hot     0.6          144.1        579.3        57.6
+ss_cold    0.0          205.0        603.8        50.0
+ff_hot     38.5         186.7        1128.0       95.5
+ff_cold    0.1          155.1        791.6        86.2
+sf_cold    0.0          196.3        881.9        54.6
+fs_hot     12.0         121.6        262.7        70.4
+tt_hot     5.4          151.2        616.7        75.7
 =========  ===========  ===========  ===========  ===========
 
 Retention VGND is highest at ss_cold and lowest at fs_hot. In cut-off at
@@ -1488,14 +1567,14 @@ Footer penalty
 Corner      Ungated     Gated       Penalty
             (ns)        (ns)        (%)
 ==========  ==========  ==========  ==========
-tt          0.357       0.373       4.2
-ss_hot      0.644       0.673       4.5
-ss_cold     0.674       0.710       5.3
-ff_hot      0.276       0.289       4.4
-ff_cold     0.231       0.241       4.2
-sf_cold     0.493       0.519       5.3
-fs_hot      0.455       0.475       4.5
-tt_hot      0.383       0.399       4.3
+tt          0.352       0.366       4.1
+ss_hot      0.635       0.663       4.4
+ss_cold     0.664       0.698       5.2
+ff_hot      0.272       0.284       4.3
+ff_cold     0.227       0.237       4.1
+sf_cold     0.485       0.510       5.2
+fs_hot      0.448       0.468       4.4
+tt_hot      0.377       0.393       4.2
 ==========  ==========  ==========  ==========
 
 Retention SNM
@@ -1582,12 +1661,12 @@ is the extracted footer.
 Candidate        Main        Diode       Retain      Leakage   SNM       Penalty    at
                  (um)        (um)        (um)        (%)       (mV)      (%)
 ===============  ==========  ==========  ==========  ========  ========  =========  ========
-chosen           2.0/0.13    0.3/0.13    0.3/0.13    39.8      400.0     5.3        sf_cold
-main 1.0         1.0/0.13    0.3/0.13    0.3/0.13    39.2      398.0     10.8       ss_cold
-main 0.5         0.5/0.13    0.3/0.13    0.3/0.13    39.0      397.1     22.1       ss_cold
-main L 0.2       2.0/0.20    0.3/0.13    0.3/0.13    43.7      419.8     5.8        ff_hot
-diode 0.15       2.0/0.13    0.15/0.13   0.3/0.13    39.9      396.7     5.3        sf_cold
-diode L 0.5      2.0/0.13    0.3/0.50    0.3/0.13    58.9      435.2     5.3        sf_cold
+chosen           2.0/0.13    0.3/0.13    0.3/0.13    39.8      400.0     5.2        ss_cold
+main 1.0         1.0/0.13    0.3/0.13    0.3/0.13    39.2      398.0     10.6       ss_cold
+main 0.5         0.5/0.13    0.3/0.13    0.3/0.13    39.0      397.1     21.7       ss_cold
+main L 0.2       2.0/0.20    0.3/0.13    0.3/0.13    43.7      419.8     5.6        ff_hot
+diode 0.15       2.0/0.13    0.15/0.13   0.3/0.13    39.9      396.7     5.2        ss_cold
+diode L 0.5      2.0/0.13    0.3/0.50    0.3/0.13    58.9      435.2     5.2        ss_cold
 ===============  ==========  ==========  ==========  ========  ========  =========  ========
 
 The footer moves the leakage ratio little. Quartering the main switch

@@ -19,7 +19,7 @@ VIEWS = {"tincup_bit": 420, "tincup_ringtile": 760}
 MARGIN = 0.03  # of the larger side, around the drawn extent
 TEXT_SIZE = 0.18  # um, for labels that carry no size of their own
 STAGGER = 600  # nm, up and down for every other upright label
-VERTICAL_TEXT = [(10, 25), (50, 25)]  # Metal2 and Metal4 labels, whose wires run vertically
+VERTICAL_TEXT = [(10, 25), (50, 25), (67, 25)]  # Metal2, Metal4 and Metal5 labels, whose wires run vertically
 
 
 class RenderError(Exception):

@@ -66,6 +66,7 @@ FOOTER = {"main": (2.0, 0.13), "diode": (0.3, 0.13), "retain": (0.3, 0.13)}  # u
 
 # ENERGY
 PERIPHERY_ENERGY_KEYS = ["111111", "101010"]
+PLACEMENTS = {"word0": (True, False), "word1": (False, True)}  # the tile's words stand for a word's two segments
 EVAL_GAP_NS = 0.8  # EVAL falls this long before PREB, in the segment and energy benches
 OVERLAP_GAP_NS = 0.1
 ENERGY_LIMIT_FJ = 8.0
@@ -403,6 +404,10 @@ def periphery_jobs(periphery, devices_only, fourfold, candidates):
         for kind, pattern in (("miss", energy_pattern), ("match", matching_pattern)):
             jobs.append(periphery.job(f"periphery_energy_{key}_{kind}", "periphery_energy.spice", ENERGY_CORNER,
                                       {**segment, **pattern_params(*pattern(key))}, after=cycle()))
+        for name, missing in PLACEMENTS.items():
+            jobs.append(periphery.job(f"periphery_energy_{key}_{name}", "periphery_energy.spice", ENERGY_CORNER,
+                                      {**segment, **pattern_params(*placement_pattern(key, missing))},
+                                      after=cycle()))
         jobs.append(periphery.job(f"periphery_charge_{key}", "periphery_charge.spice", ENERGY_CORNER,
                                   {**segment, **pattern_params(*energy_pattern(key))}, tile_path=devices_only))
     jobs.append(periphery.job("periphery_overlap", "periphery_energy.spice", ENERGY_CORNER,
@@ -623,6 +628,12 @@ def report_leakage(runs):
     return rows, failures
 
 
+def placement_pattern(key, missing):
+    """Keys and stored values where only the words flagged in `missing` miss in every bit."""
+    keys = key_bits(key)
+    return keys, [[1 - value for value in keys] if flag else list(keys) for flag in missing]
+
+
 def energy_terms(miss, match):
     """Simulated terms in fJ per bit. The driver's own term comes from the matching run."""
     def term(run, name):
@@ -698,6 +709,23 @@ def report_energy(runs, tile, sizes, cells, devcap, allowance, lengths):
         print(f"{key:>7} sim over hand: ML {ratios['ml']:.3f}, lines and drivers {ratios['line_driver']:.3f}, "
               f"ML of the first cycle {ratios['one_cycle_ml']:.3f}; wire of the periphery cells in the hand "
               f"figure {wire:.3f} fJ")
+
+        # MISS PLACEMENTS
+        # One word missing pays its own ML and sense and every line, so the both-words run must be the worst.
+        for name, missing in PLACEMENTS.items():
+            run = runs[f"periphery_energy_{key}_{name}"]
+            require(run, "periphery.energy.cycle2.missed_words", sum(missing))
+            placed = energy_terms(run, match)
+            share = sum(missing) / len(WORDS)
+            ratio = agreement(placed["ml"], hand["ml"] * share)
+            rows += [(f"{prefix}.{name}.{term}_fj_per_bit", value) for term, value in placed.items()]
+            rows += [(f"{prefix}.{name}.total_fj_per_bit", sum(placed.values())), (f"{prefix}.{name}.ratio_ml", ratio)]
+            if abs(ratio - 1) > AGREEMENT:
+                failures.append(f"key {key}, {name} missing: ml is {ratio:.3f} of the hand figure")
+            if sum(placed.values()) > totals[key]:
+                failures.append(f"key {key}: {name} missing draws more than both words missing")
+            print(f"{key:>7} {name} missing: {sum(placed.values()):.3f} fJ per bit, ML {placed['ml']:.3f} "
+                  f"({ratio:.3f} of the hand figure)")
     key, total = worst(totals)
     extra = sum(allowance.values())
     overlap = runs["periphery_overlap"].get("periphery.energy.cycle2.ml_fj") / TILE_BITS

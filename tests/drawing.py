@@ -33,7 +33,7 @@ def region(layout, cell, name):
 
 def labels(layout, cell):
     found = []
-    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
         for shape in cell.shapes(layout.layer(*tech.LAYERS[f"{name}.text"])).each(db.Shapes.STexts):
             found.append((shape.text.string, name, shape.text.trans.disp))
     return found

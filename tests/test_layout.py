@@ -17,7 +17,7 @@ PORTS = {
     "tincup_bit": "BL1 BL1B BL2 BL2B WL SL SLB ML VDD VGND VSS",
     "tincup_tap": "VDD VSS",
 }
-TEXT_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25)}
+TEXT_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
 BOUNDARY = (189, 4)
 
 
@@ -44,8 +44,8 @@ def built(tmp_path_factory):
     return folder
 
 
-METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 
 
 def label_nets(path, name):

@@ -424,14 +424,15 @@ ML_FJ = 12 * 4.267 * 1.08
 
 def energy_figures(name):
     match = "match" in name
+    missed = 0 if match else 1 if name.endswith(("_word0", "_word1")) else 2
     figures = {}
     for cycle in (1, 2):
-        ml = 0.0 if match or cycle == 1 else ML_FJ
+        ml = 0.0 if cycle == 1 else ML_FJ * missed / 2
         figures.update({f"periphery.energy.cycle{cycle}.{term}_fj": value for term, value in (
-            ("ml", ml), ("sense", 7.0), ("line", 96 * 1.55), ("driver", 96 * 0.3), ("preb", 1.5), ("eval", 8.0),
-            ("cells", 0.0), ("bitlines", 0.0))})
-        figures[f"periphery.energy.cycle{cycle}.missed_words"] = 0 if match else 2
-        figures[f"periphery.energy.cycle{cycle}.matched_words"] = 2 if match else 0
+            ("ml", ml), ("sense", 3.5 * missed), ("line", 96 * 1.55), ("driver", 96 * 0.3), ("preb", 1.5),
+            ("eval", 8.0), ("cells", 0.0), ("bitlines", 0.0))})
+        figures[f"periphery.energy.cycle{cycle}.missed_words"] = missed
+        figures[f"periphery.energy.cycle{cycle}.matched_words"] = 2 - missed
     return figures
 
 
@@ -717,3 +718,35 @@ def test_short_study_runs_the_chosen_sizes_and_no_candidate(fake_study):
     runner.main(["periphery", "--jobs", "1"])
     assert any(path.name.startswith("periphery_candidate") for path in (common.BUILD / "runs").iterdir())
 
+
+
+# MISS PLACEMENTS
+def test_each_placement_of_the_misses_is_reported(fake_study):
+    runner.main(["periphery", "--jobs", "1"])
+    figures = results()
+    for key in periphery_study.PERIPHERY_ENERGY_KEYS:
+        for name in periphery_study.PLACEMENTS:
+            assert figures[f"periphery.energy.key{key}.{name}.total_fj_per_bit"] < \
+                figures[f"periphery.energy.key{key}.total_fj_per_bit"]
+            assert figures[f"periphery.energy.key{key}.{name}.ratio_ml"] == pytest.approx(1.08, abs=0.01)
+
+
+def test_one_word_missing_that_draws_more_than_both_fails(fake_study, capsys):
+    fake_study[r"periphery_energy_111111_word1"] = {"periphery.energy.cycle2.sense_fj": 40.0}
+    fails(capsys, "word1 missing draws more than both words missing")
+
+
+@pytest.mark.parametrize("scale, listed", [(1.19 / 1.08, False), (1.21 / 1.08, True), (0.81 / 1.08, False),
+                                           (0.79 / 1.08, True)])
+def test_placement_ml_just_inside_and_past_the_agreement(fake_study, capsys, scale, listed):
+    fake_study[r"periphery_energy_101010_word0"] = {"periphery.energy.cycle2.ml_fj": ML_FJ / 2 * scale}
+    if listed:
+        fails(capsys, "word0 missing: ml is")
+    else:
+        runner.main(["periphery", "--jobs", "1"])
+        assert results()["periphery.energy.key101010.word0.ratio_ml"] == pytest.approx(1.08 * scale, abs=0.005)
+
+
+def test_a_placement_with_the_wrong_count_of_missing_words_fails(fake_study, capsys):
+    fake_study[r"periphery_energy_111111_word0"] = {"periphery.energy.cycle2.missed_words": 2}
+    fails(capsys, "periphery_energy_111111_word0")

@@ -113,8 +113,8 @@ def test_a_bad_printout_fails(case, message):
 
 
 # LAYOUT
-PORTS = {"EVAL": "Metal3", "SK": "Metal2", "SM": "Metal2", "SL": "Metal4", "SLB": "Metal4", "VDD": "Metal1",
-         "VSS": "Metal1"}
+PORTS = {"EVAL": "Metal3", "SK": "Metal2", "SM": "Metal2", "SL": floorplan.SEARCH_LAYER, "SLB": floorplan.SEARCH_LAYER,
+         "VDD": "Metal1", "VSS": "Metal1"}
 BIT_LINES = ("BL1", "BL1B", "BL2", "BL2B")
 VARIANTS = {"SIZES": "", "smallest drivers": "driver_n=0.3u/0.13u driver_p=0.3u/0.13u",
             "largest drivers": "driver_n=4u/0.13u driver_p=4u/0.13u"}
@@ -171,7 +171,7 @@ def test_every_port_is_labelled_on_its_metal_in_the_top_cell(drawn):
 
 
 @pytest.mark.parametrize("name", ["SL", "SLB"])
-def test_search_line_leaves_through_the_top_edge_on_metal4(drawn, name):
+def test_search_line_leaves_through_the_top_edge_on_the_search_layer(drawn, name):
     _, _, boundary = drawn
     point = next(point for text, _, point in labels(drawn) if text == name)
     line = next(polygon.bbox() for polygon in region(drawn, floorplan.SEARCH_LAYER).each()

@@ -144,6 +144,19 @@ class Canvas:
         self.centred("Via3", x, y, tech.VIA, tech.VIA)
         return self.centred("Metal3", x, y, 480, 300)
 
+    def via4(self, x, y):
+        """Via4 on a vertical Metal4 pad of the minimum area, under a vertical Metal5 wire that the caller draws."""
+        self.centred("Via4", x, y, tech.VIA, tech.VIA)
+        return self.centred("Metal4", x, y, 300, 480)
+
+    def climb(self, x, y, top):
+        """Via3, and Via4 stacked on it when `top` is Metal5, from a Metal3 pad up to a vertical wire on `top`."""
+        if top not in ("Metal4", "Metal5"):
+            raise ValueError(f"cannot climb from Metal3 to {top}")
+        self.via3(x, y)
+        if top == "Metal5":
+            self.via4(x, y)
+
     # TIES
     def tie(self, kind, x0, x1, y):
         """A substrate (ptap) or well (ntap) tie strip centred on y, with a Metal1 rail that runs to both ends.

@@ -13,10 +13,11 @@ TRACKS = {
     "BL2": 1890,
 }
 
-# SEARCH LINES ON METAL4
-# They stand 2.4 um apart, and 1.84 um from the next column's, between the storage-node and
-# bit-line tracks below, so they couple to neither each other nor a storage node.
-SEARCH_LAYER = "Metal4"
+# SEARCH LINES ON METAL5
+# They stand 2.4 um apart, and 1.84 um from the next column's, over the gaps between the
+# storage-node and bit-line tracks. Metal4 is left empty but for the pads of their via stacks, so
+# the lines sit far from the word-row nets, and their largest coupling is now to each other.
+SEARCH_LAYER = "Metal5"
 SEARCH = {"SLB": -1200, "SL": 1200}
 
 COLUMN_WIDTH = 2 * 1890 + 460

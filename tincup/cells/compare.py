@@ -52,7 +52,7 @@ def build(layout, sizes=SIZES, name=NAME):
         low, high = sorted((track(name), search(name)))
         canvas.via2(track(name), gates)
         canvas.box("Metal3", low - 240, gates - 150, high + 240, gates + 150)
-        canvas.via3(search(name), gates)
+        canvas.climb(search(name), gates, SEARCH_LAYER)
         metal[name] = canvas.vertical(SEARCH_LAYER, search(name), 0, height)
 
     # MATCH LINE

@@ -284,8 +284,8 @@ def build(layout, sizes=SIZES, name=NAME):
     m1(p_contacts[6], true_level, high.sl, true_level)
 
     # SEARCH LINES
-    # Each pair of drains is joined on Metal2 from row to row, and climbs to Metal4 over the high row, clear
-    # of the ends of the mask and key lines.
+    # Each pair of drains is joined on Metal2 from row to row, and climbs to the search layer over the high
+    # row, clear of the ends of the mask and key lines.
     lines = {}
     climb = max(y_high, key_level + VIA2_CLEAR)
     for name, x_low, x_high in (("SLB", low.slb, high.slb), ("SL", low.sl, high.sl)):
@@ -299,8 +299,8 @@ def build(layout, sizes=SIZES, name=NAME):
         canvas.via2(x_low, climb)
         target = search(name)
         canvas.box("Metal3", min(x_low, target) - 240, climb - 150, max(x_low, target) + 240, climb + 150)
-        canvas.via3(target, climb)
-        lines[name] = canvas.vertical(SEARCH_LAYER, target, min(climb - 150, height - 720), height)  # M4 area
+        canvas.climb(target, climb, SEARCH_LAYER)
+        lines[name] = canvas.vertical(SEARCH_LAYER, target, min(climb - 150, height - 720), height)  # minimum area
 
     # PORTS
     canvas.pin("Metal3", "EVAL", evaluate)

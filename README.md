@@ -72,4 +72,4 @@ Every listed cell is signed off on its KLayout-PEX 2.5D extraction, not on the s
 
 A cell judged alone is one whose DRC, LVS, extraction and benches `signoff run` judges with only the cell's own ports, not inside a larger cell.
 
-The bit is 4.24 um wide and 7.4 um high between its boundaries. Bit lines run on Metal2, search lines on Metal4, and the word line, match line and VGND on Metal3, with VGND kept inside its word (doc/layout.rst). Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
+The bit is 4.24 um wide and 7.4 um high between its boundaries. Bit lines run on Metal2, search lines on Metal5, and the word line, match line and VGND on Metal3, with VGND kept inside its word (doc/layout.rst). Its word line, supply rails and substrate rails come in two pieces each, which the level above joins (the `joined` setting of the configuration).
