@@ -62,7 +62,7 @@ parameters:
         reason: the six bits of a segment on the footer's VGND, with their own extracted leakage
       - element: bit-line and match-line labels
         value: VDD
-        reason: bit lines precharged and match lines held by their precharge devices, as in standby
+        reason: bit lines at VDD and match lines held by their precharge devices
       - element: word-line and search-line labels
         value: 0 V
         reason: word and search lines low, as in standby

@@ -86,7 +86,8 @@ First review
        corners (doc/sizing.rst). With the drawn footer (main 2.0, diode 0.3,
        stacked 0.3 um) the segment with its extracted periphery draws 39.8%
        of the ungated current at tt_hot, all X (``python3 sizing/run.py
-       footer``), under the 50% row but over the 35% stretch. Footer sizes
+       footer``), with every bit line at VDD, over the 35% stretch; at the X
+       levels of the standby bias it fails the 50% row. Footer sizes
        barely move it, because the bit lines, the match line and the
        periphery leak past VGND.
    * - DR7

@@ -263,8 +263,9 @@ invalid        1    1    (1, 1)      1     0      1     0
 
 While WE is low the write driver holds the bit lines at the X levels
 (BL1 = BL2 = 0, BL1B = BL2B = VDD), the bias at which the bit leaks least
-(doc/leakage.rst). An invalid digit misses every unmasked key, so a word
-that holds one matches only a search that masks that bit.
+(doc/leakage.rst). In retention this bias fails the 50% retention_leakage
+row at tt_hot (see the open items). An invalid digit misses every unmasked
+key, so a word that holds one matches only a search that masks that bit.
 
 The search-line driver gives SL = EVAL & SK & !SM and SLB = EVAL & !SK & !SM.
 

@@ -176,8 +176,9 @@ is random, as the review argues.
 The write driver therefore holds BL1 and BL2 at 0 V and BL1B and BL2B at VDD
 while WE is low. The plan's probe had favoured bit lines at VDD. On the
 drawn bit, high and low differ by less than 1%. The choice is made in
-active mode, with VGND at 0 V. The segments' retention bench counts the bit
-lines' current with VGND raised, and must confirm it there.
+active mode, with VGND at 0 V. In retention this bias fails the 50%
+retention_leakage row at tt_hot, because each low node at VGND leaks
+through its access device into a bit line at 0 V, past the footer.
 
 Tests
 -----

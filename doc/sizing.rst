@@ -1185,10 +1185,11 @@ Stored   Retention   Tied        Periphery    VGND        Ratio
 X        9.03        22.55       2.86         148.5       40.1
 =======  ==========  ==========  ===========  ==========  ========
 
-The retention_leakage row will judge the worst figure, 40.1%, against its
-50% limit. It is above the 35% of retention_leakage_stretch
-(``signoff/tincup_array.limits.toml``). The periphery supply draws 0.58 to
-0.61 nA in retention. With VGND tied it draws 2.86 to 5.09 nA, because it
+The worst figure, 40.1%, is with every bit line at VDD. That meets the 50%
+of retention_leakage, but with the bit lines at the X levels of the standby
+bias the row fails. The figure is above the 35% of
+retention_leakage_stretch (``signoff/tincup_array.limits.toml``). The
+periphery supply draws 0.58 to 0.61 nA in retention. With VGND tied it draws 2.86 to 5.09 nA, because it
 also feeds the leakage of ML into the stacks.
 
 Search energy
@@ -1451,9 +1452,11 @@ These are the preliminary sizes of SIZES, and we keep them.
 * The footer penalty is 5.2% at its worst corner (ss_cold), under the 10%
   we aimed at and far under the 25% of footer_penalty, so the main switch
   need not grow.
-* Retention leakage at tt_hot is 39.8% (all X). It meets the 50% of
-  retention_leakage but not the 35% of retention_leakage_stretch, and no
-  footer candidate reaches 35% (see "Candidates").
+* Retention leakage at tt_hot is 39.8% (all X) with every bit line at VDD.
+  That meets the 50% of retention_leakage, but with the bit lines at the X
+  levels of the standby bias the row fails. The figure is over the 35% of
+  retention_leakage_stretch, and no footer candidate reaches 35% (see
+  "Candidates").
 * The retention hold SNM of the weakest half is 400 mV at ss_hot and at
   least 372 mV at every corner, against 60 mV.
 

@@ -175,9 +175,9 @@ C {code_shown.sym} 400 -500 0 0 {name=CONTROL only_toplevel=false value=".lib co
 .nodeset v(xtilec.xw1b0_D1)=CACE\{vdd\} v(xtilec.xw1b0_D1B)=0 v(xtilec.xw1b0_D2)=0 v(xtilec.xw1b0_D2B)=CACE\{vdd\} v(xtilec.xw1b1_D1)=CACE\{vdd\} v(xtilec.xw1b1_D1B)=0 v(xtilec.xw1b1_D2)=0 v(xtilec.xw1b1_D2B)=CACE\{vdd\} v(xtilec.xw1b2_D1)=CACE\{vdd\} v(xtilec.xw1b2_D1B)=0 v(xtilec.xw1b2_D2)=0 v(xtilec.xw1b2_D2B)=CACE\{vdd\} v(xtilec.xw1b3_D1)=CACE\{vdd\} v(xtilec.xw1b3_D1B)=0 v(xtilec.xw1b3_D2)=0 v(xtilec.xw1b3_D2B)=CACE\{vdd\} v(xtilec.xw1b4_D1)=CACE\{vdd\} v(xtilec.xw1b4_D1B)=0 v(xtilec.xw1b4_D2)=0 v(xtilec.xw1b4_D2B)=CACE\{vdd\} v(xtilec.xw1b5_D1)=CACE\{vdd\} v(xtilec.xw1b5_D1B)=0 v(xtilec.xw1b5_D2)=0 v(xtilec.xw1b5_D2B)=CACE\{vdd\}
 
 * Each footer carries word 0 of its own copy of the extracted tile. Both words store 1,
-* the bit lines and both match lines are at VDD, and the word and search lines are low,
-* as in standby. Word 1 has VGND1 at 0 V and touches word 0 only through lines that are
-* held, so only word 0's leakage reaches the footer. VFOOTR reads the current that the
+* the bit lines and both match lines are at VDD, and the word and search lines are low.
+* Word 1 has VGND1 at 0 V and touches word 0 only through lines that are held,
+* so only word 0's leakage reaches the footer. VFOOTR reads the current that the
 * footer in retention sinks.
 * optran with a zero step switches off the transient fallback for the operating point.
 * Where Newton, gmin and source stepping all fail, the fallback returns wherever its

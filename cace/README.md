@@ -47,7 +47,7 @@ The bit benches apply the same methods to both halves of the 16T bit. D1, D1B, D
 
 At the same nominal condition one pair of the compare stack draws 43.3 uA from ML at VDD/2 (22.7 uA at ss, 1.08 V and 125 C). With both search lines low, the stack leaks 4.3 pA from ML with D1 high and 2.4 pA with both data gates low, and up to 2736 and 1380 pA at ff, 1.32 V and 125 C (`doc/datasheet/tincup_compare.md`).
 
-The footer's VGND bench loads each of its three footers with word 0 of its own copy of the extracted tile (`build/pex/tincup_tile.spice`, the datasheet's `loads`), so the six bits leak into VGND as drawn. Both words store 1, the bit lines and match lines are held at VDD and the word and search lines are low, as in standby. Word 1 has VGND1 at 0 V, because it touches word 0 only through lines that are held. The script fails if the tile is missing or if its `.subckt tincup_tile` cannot be read or has other ports than `templates/tincup_tile.sym`. At tt, 1.20 V and 125 C the word leaks 4.2 nA into the footer in retention and VGND settles at 151 mV (617 mV in cut-off). At tt, 1.20 V and 27 C the main switch has 383 Ω, and with VGND held at 0.3 V the footer sinks 8184 pA in retention and 19.8 pA in cut-off (`doc/datasheet/tincup_footer.md`, from `bash scripts/datasheets.sh -j 2 cace/tincup_footer.yaml`).
+The footer's VGND bench loads each of its three footers with word 0 of its own copy of the extracted tile (`build/pex/tincup_tile.spice`, the datasheet's `loads`), so the six bits leak into VGND as drawn. Both words store 1 and the word and search lines are low. The bit-line and match-line labels are at VDD, standing for bit lines at VDD and match lines held by their precharge devices. Word 1 has VGND1 at 0 V, because it touches word 0 only through lines that are held. The script fails if the tile is missing or if its `.subckt tincup_tile` cannot be read or has other ports than `templates/tincup_tile.sym`. At tt, 1.20 V and 125 C the word leaks 4.2 nA into the footer in retention and VGND settles at 151 mV (617 mV in cut-off). At tt, 1.20 V and 27 C the main switch has 383 Ω, and with VGND held at 0.3 V the footer sinks 8184 pA in retention and 19.8 pA in cut-off (`doc/datasheet/tincup_footer.md`, from `bash scripts/datasheets.sh -j 2 cace/tincup_footer.yaml`).
 
 Limits are given where the plan has a number. The SNM and write-trip limits (60 mV) and the write-time limit (2.0 ns) are those of the cell rows in `signoff/tincup_cells.toml`. The precharge time is held to the 1.0 ns precharge phase of the search cycle. The other figures are reported without a limit (`any`), so CACE gives their least and greatest value.
 

@@ -33,7 +33,7 @@ Operating point of VGND with the leakage of one word of six extracted bits in st
 | Stand-in | Value | Reason |
 |---|---|---|
 | xtilea, xtiler, xtilec | word 0 of build/pex/tincup_tile.spice, storing 1 in every bit | the six bits of a segment on the footer's VGND, with their own extracted leakage |
-| bit-line and match-line labels | VDD | bit lines precharged and match lines held by their precharge devices, as in standby |
+| bit-line and match-line labels | VDD | bit lines at VDD and match lines held by their precharge devices |
 | word-line and search-line labels | 0 V | word and search lines low, as in standby |
 | VGND1 of each tile | 0 V | word 1 stands on a footer of its own, and touches word 0 only through lines that are held |
 
