@@ -89,7 +89,9 @@ First review
        footer``), with every bit line at VDD, over the 35% stretch; at the X
        levels of the standby bias it fails the 50% row. Footer sizes
        barely move it, because the bit lines, the match line and the
-       periphery leak past VGND.
+       periphery leak past VGND. No run of the project covers the X levels
+       yet; the segments' retention testbench will judge them
+       (retention_leakage, open in ``signoff/pending``).
    * - DR7
      - high
      - KLayout-PEX names nets apart from the schematic, so probes of inner

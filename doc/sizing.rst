@@ -1189,8 +1189,9 @@ The worst figure, 40.1%, is with every bit line at VDD. That meets the 50%
 of retention_leakage, but with the bit lines at the X levels of the standby
 bias the row fails. The figure is above the 35% of
 retention_leakage_stretch (``signoff/tincup_array.limits.toml``). The
-periphery supply draws 0.58 to 0.61 nA in retention. With VGND tied it draws 2.86 to 5.09 nA, because it
-also feeds the leakage of ML into the stacks.
+periphery supply draws 0.58 to 0.61 nA in retention. With VGND tied it
+draws 2.86 to 5.09 nA, because it also feeds the leakage of ML into the
+stacks.
 
 Search energy
 ~~~~~~~~~~~~~
